@@ -1,0 +1,1 @@
+"""TAVAC: measurements of the whole-circuit benches and the behavioural model."""

@@ -1,0 +1,52 @@
+"""Runs a bench deck from a command bench, at the corner and with the cells that signoff hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(Exception):
+    pass
+
+
+def body(path, root=ROOT):
+    """The deck without its title and its own .include lines, with $ROOT filled in."""
+    lines = Path(path).read_text().split("\n")[1:]
+    kept = [line for line in lines if not re.match(r"(?i)\s*\.(include|inc|lib)\b", line) and line.strip().lower() != ".end"]
+    return "\n".join(kept).replace("$ROOT", str(root))
+
+
+def top_level(root=ROOT):
+    """cells/tavac.spice with its controller pointed at the built Icarus image."""
+    return (root / "cells" / "tavac.spice").read_text().replace("$ROOT", str(root))
+
+
+def run(name, text, folder, params=(), minutes=30):
+    """Run header, cells and text at the corner in $SIGNOFF_HEADER; return the log. Any error raises."""
+    folder = Path(folder)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    lines = [f"* {name}", header, netlist, *(f".param {key}={value}" for key, value in params), text, ".end", ""]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!", line, re.I)]
+    if done.returncode or bad:
+        raise SimulationError(f"{deck}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def value(log, name):
+    """The last 'name = number' that a log prints."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)
+    if not found:
+        raise SimulationError(f"the log prints no {name}")
+    return float(found[-1])

@@ -1,0 +1,96 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tavac import model
+from tavac.measure import LSB
+from tavac.model import ModelError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def quantised_sine(noise_lsb=0.0, seed=3):
+    volts = model.sine_input()
+    codes = volts / LSB + 512
+    if noise_lsb:
+        codes = codes + noise_lsb * np.random.default_rng(seed).standard_normal(codes.shape)
+    return codes
+
+
+def test_sndr_of_a_sine_with_known_noise():
+    amplitude = 512 * 10 ** (-1 / 20)
+    expected = 10 * np.log10(amplitude**2 / 2)
+    assert model.sndr_db(quantised_sine(1.0)) == pytest.approx(expected, abs=0.2)
+    assert model.sndr_db(quantised_sine(2.0)) == pytest.approx(expected - 6.02, abs=0.2)
+
+
+def test_sndr_of_an_ideal_ten_bit_quantiser():
+    codes = np.floor(quantised_sine())
+    assert model.sndr_db(codes) == pytest.approx(6.02 * 10 + 1.76 - 1, abs=0.3)
+
+
+def test_a_truncated_record_is_refused():
+    with pytest.raises(ModelError, match="samples"):
+        model.sndr_db(quantised_sine(1.0)[:-100])
+    with pytest.raises(ModelError, match="phases"):
+        model.sndr_db(quantised_sine(1.0), cycles=128)
+
+
+def test_a_swapped_bit_weight_fails_the_sndr_row():
+    good = model.ideal_array()
+    swapped = model.ideal_array()
+    swapped.msb[[1, 2]] = swapped.msb[[2, 1]]
+    vin = model.sine_input()
+    assert model.sndr_db(model.convert(good, good, vin) / 4) > 60
+    assert model.sndr_db(model.convert(swapped, swapped, vin) / 4) < 58
+
+
+def test_codes_of_known_inputs():
+    array = model.ideal_array()
+    volts = np.array([0.5, -0.5, 1.5, 460.5, -460.5]) * LSB
+    assert list(model.convert(array, array, volts)) == [2048, 2044, 2052, 4 * 972, 4 * 51]
+
+
+def test_repeats_add_quarter_steps_only_near_the_last_threshold():
+    array = model.ideal_array()
+    on_threshold = np.full(4000, 1.0 * LSB)
+    codes = model.convert(array, array, on_threshold, np.random.default_rng(5), noise_lsb=0.15, temperature=300)
+    assert 2046 < codes.mean() < 2054
+    assert set(np.unique(codes)) <= {2044, 2045, 2046, 2047, 2048, 2049, 2050, 2051, 2052}
+    single = model.convert(array, array, on_threshold, np.random.default_rng(5), noise_lsb=0.15, temperature=300, repeats=False)
+    assert set(np.unique(single)) <= {2044, 2048, 2052}
+
+
+def test_read_array_of_a_split_netlist():
+    array = model.read_array((CASES / "cdac_split.spice").read_text(), 2e-15, 0.15)
+    unit = 2e-15 * 3.15**2
+    assert array.msb / unit == pytest.approx([16, 8, 4, 2, 1])
+    assert array.lsb / unit == pytest.approx([8, 4, 2, 1])
+    assert array.termination / unit == pytest.approx(1)
+    assert array.bridge == pytest.approx(2e-15 * 3.25**2)
+    assert array.top_parasitic == pytest.approx(8e-15)
+    assert array.node_parasitic == pytest.approx(5e-15)
+    weights, _, _ = array.weights()
+    assert weights[0] / weights[4] == pytest.approx(16, rel=1e-6)
+    assert weights[4] / weights[5] == pytest.approx(2, rel=0.02)
+
+
+def test_read_array_refuses_a_short_array():
+    text = (CASES / "cdac_split.spice").read_text().replace("xc4 TOP b4", "xc4 lsb b4")
+    with pytest.raises(ModelError):
+        model.read_array(text, 2e-15, 0.15)
+    with pytest.raises(ModelError, match="no subcircuit"):
+        model.read_array("* empty\n", 2e-15, 0.15)
+
+
+def test_averaging_gain_grows_with_comparator_noise():
+    array = model.ideal_array(node_parasitic=0.0)
+    gains = []
+    for noise in (0.07, 0.10, 0.15, 0.25):
+        averaged = model.lowest_sndr(array, noise, 358.0, 0.0047, 2e-15, draws=5)
+        single = model.lowest_sndr(array, noise, 358.0, 0.0047, 2e-15, repeats=False, draws=5)
+        gains.append(averaged - single)
+    assert gains[0] < gains[-1]
+    assert gains[0] < 1.0
+    assert gains[-1] > 1.2

@@ -1,0 +1,106 @@
+`timescale 1ns/1ps
+module tavac_control (
+    input  logic clk, pd, comp,
+    output logic sample, sample_top, comp_clk, done,
+    output logic [8:0] hi, lo,
+    output logic [11:0] data);
+
+  logic [1:0] release_sync;
+  logic       reset;
+  logic [3:0] wake;
+  logic       running;
+  logic [4:0] cycle;
+  logic       start;
+  logic       sample_hold;
+  logic       window;
+  logic [8:0] bits;
+  logic [2:0] repeats;
+
+  // reset synchroniser
+  always_ff @(posedge clk or posedge pd)
+    if (pd) release_sync <= 2'b00;
+    else    release_sync <= {release_sync[0], 1'b1};
+
+  assign reset = ~release_sync[1];
+
+  // wake hold-off
+  // conversions start 15 cycles after the reset is released, so that the
+  // bias has settled before comparison 1
+  always_ff @(posedge clk or posedge reset)
+    if (reset)         wake <= 4'd0;
+    else if (!running) wake <= wake + 4'd1;
+
+  assign running = wake == 4'd15;
+
+  // cycle counter
+  // every value from 19 up begins a new conversion, so the unused states
+  // 20 to 31 fall back into the frame on the next edge
+  assign start = running ? cycle >= 5'd19 : wake == 4'd14;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset)      cycle <= 5'd0;
+    else if (start) cycle <= 5'd0;
+    else            cycle <= cycle + 5'd1;
+
+  // sampling phase
+  always_ff @(posedge clk or posedge reset)
+    if (reset) sample_top <= 1'b0;
+    else       sample_top <= start || (running && cycle <= 5'd1);
+
+  always_ff @(negedge clk or posedge reset)
+    if (reset) sample_hold <= 1'b0;
+    else       sample_hold <= sample_top;
+
+  assign sample = sample_top | sample_hold;
+
+  // comparator clock
+  // the window register changes on rising edges only, while ~clk is low,
+  // so the gate cannot glitch
+  always_ff @(posedge clk or posedge reset)
+    if (reset) window <= 1'b0;
+    else       window <= running && !start && cycle >= 5'd3 && cycle <= 5'd16;
+
+  assign comp_clk = ~clk & window;
+
+  // successive approximation
+  // the edge at the end of cycle c registers comparison c - 3. Comparisons
+  // 1 to 9 set capacitor 12 - c. Comparison 10 only sets the level that
+  // comparisons 11 to 14 repeat, and those are counted.
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      hi      <= '0;
+      lo      <= '0;
+      bits    <= '0;
+      repeats <= '0;
+    end else if (start) begin
+      hi      <= '0;
+      lo      <= '0;
+      repeats <= '0;
+    end else if (running) begin
+      if (cycle >= 5'd4 && cycle <= 5'd12) begin
+        hi[12 - cycle]   <= comp;
+        lo[12 - cycle]   <= ~comp;
+        bits[12 - cycle] <= comp;
+      end
+      if (cycle >= 5'd14 && cycle <= 5'd17)
+        repeats <= repeats + {2'b00, comp};
+      if (cycle == 5'd17) begin
+        hi <= '0;
+        lo <= '0;
+      end
+    end
+
+  // output register
+  // 8 x D9..D1 plus the repeat count equals 4 x (C10 with bit 0 cleared) + S,
+  // and S never exceeds 4, so no adder is needed
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      data <= '0;
+      done <= 1'b0;
+    end else begin
+      done <= running && !start && cycle == 5'd18;
+      if (running && !start && cycle == 5'd18)
+        data <= {bits, repeats};
+    end
+
+endmodule

@@ -1,0 +1,340 @@
+`timescale 1ns/1ps
+module tavac_control_tb;
+
+  localparam real PERIOD = 50.0;
+
+  logic clk = 1'b0;
+  logic pd = 1'b1;
+  logic comp = 1'b0;
+  logic sample, sample_top, comp_clk, done;
+  logic [8:0] hi, lo;
+  logic [11:0] data;
+
+  tavac_control dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  int failures = 0;
+  int conversions_checked = 0;
+
+  bit  conversion_clean = 0;
+  int  cycle_index = -1;
+  int  pulses = 0;
+  logic [11:0] held_data = '0;
+  realtime last_rise = 0, last_fall = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    if (failures <= 20)
+      $display("FAIL at %0t: %s", $realtime, message);
+  endtask
+
+  // analog side
+  // an ideal CDAC with weights 256..1 LSB and a comparator that decides at the
+  // rising edge of comp_clk. With pattern_on set, repeats 11 to 14 return
+  // pattern[0] to pattern[3] instead of the comparison.
+  real vin = 0.5;
+  real offset = 0.0;
+  bit pattern_on = 0;
+  bit [3:0] pattern = 4'b0000;
+
+  int  compare_index = 0;
+  bit  decision [1:14];
+  real dac;
+
+  function automatic real dac_level();
+    real level = 0.0;
+    for (int i = 0; i < 9; i++)
+      level += (real'(hi[i]) - real'(lo[i])) * (2.0 ** i);
+    return level;
+  endfunction
+
+  always @(posedge sample_top) compare_index = 0;
+
+  always @(posedge comp_clk) begin
+    bit result;
+    compare_index++;
+    if (^{hi, lo} === 1'bx)
+      fail("hi or lo unknown at a comparison");
+    dac = dac_level();
+    if (pattern_on && compare_index >= 11 && compare_index <= 14)
+      result = pattern[compare_index - 11];
+    else
+      result = (vin - dac) > offset;
+    if (compare_index >= 1 && compare_index <= 14) begin
+      decision[compare_index] = result;
+      check_dac(compare_index);
+    end
+    comp <= #2 result;
+  end
+
+  // dac state at comparison k
+  task automatic check_dac(input int k);
+    logic [8:0] hi_expected, lo_expected;
+    hi_expected = '0;
+    lo_expected = '0;
+    for (int i = 0; i < 9; i++)
+      if (9 - i < k) begin
+        hi_expected[i] = decision[9 - i];
+        lo_expected[i] = !decision[9 - i];
+      end
+    if (conversion_clean && (hi !== hi_expected || lo !== lo_expected))
+      fail($sformatf("comparison %0d: hi %b lo %b, expected %b %b",
+                     k, hi, lo, hi_expected, lo_expected));
+  endtask
+
+  // frame checker
+  // every output is sampled 5 ns into each half cycle and compared with the
+  // frame expected for the cycle number counted from the rise of sample_top
+
+  always @(posedge clk) last_rise = $realtime;
+  always @(negedge clk) last_fall = $realtime;
+
+  always @(posedge sample_top) begin
+    pulses = 0;
+    if (!pd) begin
+      if (conversion_clean && cycle_index != 19)
+        fail($sformatf("frame of %0d cycles", cycle_index + 1));
+      conversion_clean = 1;
+      cycle_index = -1;
+    end
+  end
+
+  always @(negedge sample_top)
+    if (!pd && $realtime != last_rise)
+      fail("sample_top fell away from a rising edge");
+
+  always @(negedge sample)
+    if (!pd && $realtime != last_fall)
+      fail("sample fell away from a falling edge");
+
+  always @(posedge comp_clk) pulses++;
+
+  task automatic check_always();
+    if (^{sample, sample_top, comp_clk, done, hi, lo, data} === 1'bx)
+      fail($sformatf("unknown output %b", {sample, sample_top, comp_clk, done, hi, lo, data}));
+    if ((hi & lo) != 0)
+      fail($sformatf("hi %b and lo %b both set", hi, lo));
+    if (sample && (hi | lo) != 0)
+      fail("hi or lo set while sampling");
+    if (pd && {sample, sample_top, comp_clk, done, hi, lo, data} != 0)
+      fail("output active in power-down");
+  endtask
+
+  task automatic check_frame(input bit high_half);
+    int n = cycle_index;
+    bit expect_sample = high_half ? n <= 3 : n <= 2;
+    bit expect_comp_clk = !high_half && n >= 4 && n <= 17;
+    if (sample_top !== (n <= 2)) fail($sformatf("sample_top in cycle %0d", n));
+    if (sample !== expect_sample) fail($sformatf("sample in cycle %0d", n));
+    if (comp_clk !== expect_comp_clk) fail($sformatf("comp_clk in cycle %0d", n));
+    if (done !== (n == 19)) fail($sformatf("done in cycle %0d", n));
+    if ((n <= 4 || n >= 18) && (hi | lo) != 0)
+      fail($sformatf("DAC not parked in cycle %0d", n));
+    if (n == 19 && high_half) held_data = data;
+    else if (data !== held_data) fail($sformatf("data moved in cycle %0d", n));
+    if (n > 19) fail("frame longer than 20 cycles");
+  endtask
+
+  always @(posedge clk) begin
+    #5;
+    check_always();
+    if (!pd && conversion_clean) begin
+      cycle_index++;
+      check_frame(1);
+    end
+  end
+
+  always @(negedge clk) begin
+    #5;
+    check_always();
+    if (!pd && conversion_clean)
+      check_frame(0);
+  end
+
+  always @(posedge pd) begin
+    conversion_clean = 0;
+    held_data = '0;
+  end
+
+  // conversion checks
+  function automatic int ideal_code(input real level);
+    real position = $floor(level - offset) + 512.0;
+    if (position < 0.0) return 0;
+    if (position > 1023.0) return 1023;
+    return int'(position);
+  endfunction
+
+  function automatic int pattern_ones();
+    int ones = 0;
+    for (int k = 11; k <= 14; k++) ones += decision[k];
+    return ones;
+  endfunction
+
+  task automatic wait_done(output bit seen);
+    seen = 0;
+    repeat (60) begin
+      @(posedge clk);
+      #1;
+      if (done) begin
+        seen = 1;
+        return;
+      end
+    end
+    fail("no done within 60 cycles");
+  endtask
+
+  task automatic check_result(input real level);
+    int code10 = 0;
+    int from_log, expected;
+    for (int k = 1; k <= 10; k++) code10 = code10 * 2 + decision[k];
+    from_log = 4 * (code10 & ~1) + pattern_ones();
+    if (pattern_on)
+      expected = 4 * (ideal_code(level) & ~1) + $countones(pattern);
+    else
+      expected = 4 * ideal_code(level);
+    conversions_checked++;
+    if (pulses != 14)
+      fail($sformatf("%0d comp_clk pulses in a conversion", pulses));
+    if (data !== from_log)
+      fail($sformatf("data %0d, comparisons give %0d", data, from_log));
+    if (data !== expected)
+      fail($sformatf("input %.3f LSB offset %.2f: data %0d, expected %0d",
+                     level, offset, data, expected));
+  endtask
+
+  // parameters for the next conversion are set during done, ahead of its
+  // sampling phase
+  task automatic convert(input real level, input real comparator_offset = 0.0,
+                         input bit use_pattern = 0, input bit [3:0] repeats = 4'b0);
+    bit seen;
+    vin = level;
+    offset = comparator_offset;
+    pattern_on = use_pattern;
+    pattern = repeats;
+    wait_done(seen);
+    if (seen) check_result(level);
+  endtask
+
+  // wake-up from power-down
+  // pd is released at the given offset after a rising edge. Comparison 1 must
+  // fire at least 1.02 us later and the first done must follow in 35 to 36
+  // cycles.
+  task automatic wake(input real phase);
+    realtime released, first_compare, first_done;
+    bit seen;
+    @(posedge clk);
+    #(phase);
+    pd = 1'b0;
+    released = $realtime;
+    fork
+      begin
+        @(posedge comp_clk);
+        first_compare = $realtime;
+      end
+      wait_done(seen);
+    join
+    first_done = $realtime - 1.0;
+    if (first_compare - released < 1020.0)
+      fail($sformatf("comparison 1 at %.1f ns after release", first_compare - released));
+    if (!seen || first_done - released < 35 * PERIOD || first_done - released > 36 * PERIOD)
+      fail($sformatf("first done at %.1f ns after release", first_done - released));
+    if (seen) check_result(vin);
+  endtask
+
+  task automatic power_down(input realtime length);
+    pd = 1'b1;
+    #3;
+    check_always();
+    #(length);
+  endtask
+
+  // stimulus
+  real vin_list[] = '{-600.0, -512.5, -511.9, -511.1, 511.1, 511.9, 512.5, 600.0};
+  real transition_list[] = '{-256.0, -128.0, -64.0, -1.0, 0.0, 1.0, 64.0, 128.0, 256.0,
+                             -510.0, 510.0, 384.0, -384.0};
+  real phase_list[] = '{1.0, 24.0, 26.0, 49.0};
+  int unused_list[] = '{20, 23, 27, 31};
+
+  initial begin
+    bit seen;
+
+    $timeformat(-9, 1, " ns", 10);
+    #200;
+    vin = 0.5;
+    wake(1.0);
+
+    // every code at mid-step
+    for (int i = -512; i < 512; i++) convert(i + 0.5);
+
+    // beyond both ends
+    foreach (vin_list[j]) convert(vin_list[j]);
+
+    // near the major transitions
+    foreach (transition_list[j]) begin
+      convert(transition_list[j] - 0.25);
+      convert(transition_list[j] + 0.25);
+      convert(transition_list[j] - 0.75);
+      convert(transition_list[j] + 0.75);
+    end
+
+    // comparator offset
+    convert(10.2, 3.3);
+    convert(-200.9, -7.6);
+    convert(0.1, 0.4);
+    convert(511.5, 2.0);
+    convert(-511.5, -2.0);
+
+    // scripted repeats on an even and an odd code
+    convert(100.5, 0.0, 1, 4'b1111);
+    convert(100.5, 0.0, 1, 4'b1000);
+    convert(100.5, 0.0, 1, 4'b0001);
+    convert(100.5, 0.0, 1, 4'b0101);
+    convert(101.5, 0.0, 1, 4'b0000);
+    convert(101.5, 0.0, 1, 4'b1000);
+    convert(101.5, 0.0, 1, 4'b1111);
+    convert(-300.5, 0.0, 1, 4'b1110);
+    convert(511.5, 0.0, 1, 4'b0000);
+    convert(-511.5, 0.0, 1, 4'b1000);
+    convert(-20.5);
+
+    // power-down inside a conversion, released at several phases
+    foreach (phase_list[j]) begin
+      convert(-37.5);
+      repeat (7 + j) @(posedge clk);
+      #(11.0 + 5.0 * j);
+      power_down(300.0);
+      vin = 77.5 - 13.0 * j;
+      wake(phase_list[j]);
+      convert(200.5);
+    end
+
+    // counter forced into unused states
+    foreach (unused_list[j]) begin
+      convert(5.5);
+      repeat (4 + j) @(posedge clk);
+      #7;
+      dut.cycle = unused_list[j];
+      #0;
+      if (dut.cycle !== unused_list[j])
+        fail("counter could not be forced");
+      conversion_clean = 0;
+      wait_done(seen);
+      convert(-123.5);
+      convert(321.5);
+    end
+
+    if (conversions_checked < 1100)
+      fail($sformatf("only %0d conversions checked", conversions_checked));
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+  initial begin
+    #20ms;
+    fail("bench timed out");
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,118 @@
+sampler_track: bootstrapped sampler driving one cdac side
+.include ../cells/sampler.spice
+.include ../cells/cdac.spice
+
+* supply and references
+vdda vdda 0 {vdd}
+vrefp refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 10
+
+* input: 0.3 V, up to 1.5 V while tracking, then down again in the second frame
+vin in_src 0 pwl(0 0.3 250n 0.3 250.5n 1.5 700n 1.5 700.5n 0.3)
+rin in_src vin 100
+
+* controls: two frames of 300 ns tracking
+vsample sample_src 0 pwl(0 0 100n 0 100.5n {vdd} 425n {vdd} 425.5n 0 550n 0 550.5n {vdd} 875n {vdd} 875.5n 0)
+rsample sample_src sample_in 50
+xbsample sample_in 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
+vtop top_src 0 pwl(0 0 100n 0 100.5n {vdd} 400n {vdd} 400.5n 0 550n 0 550.5n {vdd} 850n {vdd} 850.5n 0)
+rtop top_src top_in 50
+xbtop top_in 0 0 vdda vdda sample_top sky130_fd_sc_hd__buf_2
+vpark park_src 0 0
+rpark park_src park_in 50
+xbpark park_in 0 0 vdda vdda park sky130_fd_sc_hd__buf_2
+
+* device under test
+xsamp vin sample boot vdda 0 sampler
+xdac top vin boot sample sample_top park park park park park park park park park
++ park park park park park park park park park vrefp vrefn vcm vdda 0 cdac
+
+.tran 0.05n 950n
+.save v(vin) v(boot) v(top) v(sample) v(vdda) v(xdac.bp8) v(xsamp.ctop) v(xsamp.cbot) v(xsamp.gate) v(xsamp.mid) v(xsamp.gndon) v(xsamp.dison)
+
+.control
+run
+
+* tracking time constant of the MSB capacitor charge after each input step, from the area of its error
+let charge = v(xdac.bp8) - v(top)
+meas tran rise_start_v find charge at=249n
+meas tran rise_end_v find charge at=395n
+meas tran rise_area_vs integ charge from=250n to=395n
+meas tran fall_start_v find charge at=699n
+meas tran fall_end_v find charge at=845n
+meas tran fall_area_vs integ charge from=700n to=845n
+let tauup = (rise_end_v * 145e-9 - rise_area_vs) / (rise_end_v - rise_start_v) * 1e9
+let taudown = (fall_end_v * 145e-9 - fall_area_vs) / (fall_end_v - fall_start_v) * 1e9
+let track_tau_ns = tauup + (taudown - tauup) * (taudown gt tauup)
+echo "track_tau_ns = $&track_tau_ns"
+
+* bootstrap overdrive at both ends of the input range
+let overdrive = v(boot) - v(vin)
+meas tran boot_overdrive_low_v find overdrive at=245n
+meas tran boot_overdrive_high_v find overdrive at=395n
+
+* largest voltage between two terminals of any sampler device
+let vdda = v(vdda)
+let vin = v(vin)
+let boot = v(boot)
+let sample = v(sample)
+let bp8 = v(xdac.bp8)
+let ctop = v(xsamp.ctop)
+let cbot = v(xsamp.cbot)
+let gate = v(xsamp.gate)
+let mid = v(xsamp.mid)
+let gndon = v(xsamp.gndon)
+let dison = v(xsamp.dison)
+let sampler_max_v = 0
+let across = vecmax(abs(ctop - cbot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(vdda - ctop))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(vdda - boot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(boot - ctop))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(gate - ctop))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(gate - boot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(vin - boot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(vin - cbot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(boot - cbot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(gate - cbot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(gate - vdda))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(gate - sample))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(sample - cbot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(boot - mid))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(gate - mid))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(mid - cbot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(gndon - cbot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(dison - mid))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(mid))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(cbot))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let across = vecmax(abs(boot - bp8))
+let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+let sampler_excess_v = sampler_max_v - vecmax(vdda)
+echo "sampler_max_v = $&sampler_max_v"
+echo "sampler_excess_v = $&sampler_excess_v"
+.endc
+
+.end

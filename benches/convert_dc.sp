@@ -67,10 +67,14 @@ rinp inp_src vinp 100
 rinn inn_src vinn 100
 
 .tran 1n 9.3u
-.save v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) i(vdda) i(vrefp_src) i(vrefn_src) i(vcm_src) v(vdda) v(refp_src) v(refn_src) v(cm_src)
-.meas tran power_w avg par('-(i(vdda)*v(vdda) + i(vrefp_src)*v(refp_src) + i(vrefn_src)*v(refn_src) + i(vcm_src)*v(cm_src))') from=2.3u to=9.3u
-.meas tran power_mw param='power_w*1e3'
+.save v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) i(vdda) i(vrefp_src) i(vrefn_src) i(vcm_src)
+.meas tran i_vdda avg i(vdda) from=2.3u to=9.3u
+.meas tran i_vrefp avg i(vrefp_src) from=2.3u to=9.3u
+.meas tran i_vrefn avg i(vrefn_src) from=2.3u to=9.3u
+.meas tran i_vcm avg i(vcm_src) from=2.3u to=9.3u
+.meas tran power_mw param='-1e3*(i_vdda*vdd + i_vrefp*vrefp + i_vrefn*vrefn + i_vcm*vcm)'
 
+* one run only: in batch mode ngspice would run the analysis again after the control section
 .control
 run
 linearize v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top)
@@ -78,6 +82,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata trace.txt v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top)
+quit
 .endc
 
 .end

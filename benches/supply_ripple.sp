@@ -50,8 +50,9 @@ rinp inp_src vinp 100
 rinn inn_src vinn 100
 
 .tran 1n 10.3u
-.save v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) i(vdda) i(vrefp_src) i(vrefn_src) i(vcm_src) v(vdda) v(refp_src) v(refn_src) v(cm_src)
+.save v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) i(vdda) i(vrefp_src) i(vrefn_src) i(vcm_src)
 
+* one run only: in batch mode ngspice would run the analysis again after the control section
 .control
 run
 linearize v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top)
@@ -59,6 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata trace.txt v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top)
+quit
 .endc
 
 .end

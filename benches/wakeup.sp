@@ -48,10 +48,11 @@ rinp inp_src vinp 100
 rinn inn_src vinn 100
 
 .tran 1n 5.95u
-.save v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) i(vdda) i(vrefp_src) i(vrefn_src) i(vcm_src) v(vdda) v(refp_src) v(refn_src) v(cm_src)
-.meas tran pd_current_a avg par('-i(vdda)') from=1u to=2u
-.meas tran pd_current_ua param='pd_current_a*1e6'
+.save v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) i(vdda) i(vrefp_src) i(vrefn_src) i(vcm_src)
+.meas tran i_vdda_pd avg i(vdda) from=1u to=2u
+.meas tran pd_current_ua param='-1e6*i_vdda_pd'
 
+* one run only: in batch mode ngspice would run the analysis again after the control section
 .control
 run
 linearize v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top)
@@ -59,6 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata trace.txt v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top)
+quit
 .endc
 
 .end

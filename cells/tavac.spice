@@ -10,9 +10,10 @@ xin_comp COMP VSS VSS VDDD VDDD comp_in sky130_fd_sc_hd__buf_2
 ain [clk_in pd_in comp_in] [d_clk d_pd d_comp] to_logic
 actl [d_clk d_pd d_comp] [d_sample d_sample_top d_comp_clk d_done d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_data11 d_data10 d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0] control
 aout [d_sample d_sample_top d_comp_clk d_done d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_data11 d_data10 d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0]
-+ [l_sample l_sample_top l_comp_clk l_done l_hi8 l_hi7 l_hi6 l_hi5 l_hi4 l_hi3 l_hi2 l_hi1 l_hi0 l_lo8 l_lo7 l_lo6 l_lo5 l_lo4 l_lo3 l_lo2 l_lo1 l_lo0 l_data11 l_data10 l_data9 l_data8 l_data7 l_data6 l_data5 l_data4 l_data3 l_data2 l_data1 l_data0] to_circuit
++ [l_sample l_sample_top l_comp_clk DONE l_hi8 l_hi7 l_hi6 l_hi5 l_hi4 l_hi3 l_hi2 l_hi1 l_hi0 l_lo8 l_lo7 l_lo6 l_lo5 l_lo4 l_lo3 l_lo2 l_lo1 l_lo0 DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0] to_circuit
 
-* kit buffers from the controller to the circuit and the pins
+* kit buffers from the controller to the circuit
+* data and done leave through the bridges, which model the controller's own output drivers
 xout_sample l_sample VSS VSS VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_4
 xout_sample_top l_sample_top VSS VSS VDDD VDDD SAMPLE_TOP sky130_fd_sc_hd__buf_2
 xout_comp_clk l_comp_clk VSS VSS VDDD VDDD COMP_CLK sky130_fd_sc_hd__buf_4
@@ -34,19 +35,6 @@ xout_lo3 l_lo3 VSS VSS VDDD VDDD LO3 sky130_fd_sc_hd__buf_2
 xout_lo2 l_lo2 VSS VSS VDDD VDDD LO2 sky130_fd_sc_hd__buf_2
 xout_lo1 l_lo1 VSS VSS VDDD VDDD LO1 sky130_fd_sc_hd__buf_2
 xout_lo0 l_lo0 VSS VSS VDDD VDDD LO0 sky130_fd_sc_hd__buf_2
-xout_data11 l_data11 VSS VSS VDDD VDDD DATA11 sky130_fd_sc_hd__buf_2
-xout_data10 l_data10 VSS VSS VDDD VDDD DATA10 sky130_fd_sc_hd__buf_2
-xout_data9 l_data9 VSS VSS VDDD VDDD DATA9 sky130_fd_sc_hd__buf_2
-xout_data8 l_data8 VSS VSS VDDD VDDD DATA8 sky130_fd_sc_hd__buf_2
-xout_data7 l_data7 VSS VSS VDDD VDDD DATA7 sky130_fd_sc_hd__buf_2
-xout_data6 l_data6 VSS VSS VDDD VDDD DATA6 sky130_fd_sc_hd__buf_2
-xout_data5 l_data5 VSS VSS VDDD VDDD DATA5 sky130_fd_sc_hd__buf_2
-xout_data4 l_data4 VSS VSS VDDD VDDD DATA4 sky130_fd_sc_hd__buf_2
-xout_data3 l_data3 VSS VSS VDDD VDDD DATA3 sky130_fd_sc_hd__buf_2
-xout_data2 l_data2 VSS VSS VDDD VDDD DATA2 sky130_fd_sc_hd__buf_2
-xout_data1 l_data1 VSS VSS VDDD VDDD DATA1 sky130_fd_sc_hd__buf_2
-xout_data0 l_data0 VSS VSS VDDD VDDD DATA0 sky130_fd_sc_hd__buf_2
-xout_done l_done VSS VSS VDDD VDDD DONE sky130_fd_sc_hd__buf_2
 
 * samplers and capacitor arrays
 xsampler_p VINP SAMPLE BOOTP VDDA VSS sampler

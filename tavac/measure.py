@@ -136,6 +136,9 @@ def figures(bench, trace, vdd):
     if bench == "convert_dc":
         return {"line_error_lsb": line_error_lsb(volts, codes), "end_error_lsb": end_error_lsb(volts, codes),
                 "conversions": len(codes)}
+    if bench == "transitions":
+        return {"transition_error_lsb": float(np.max(np.abs(codes - ideal_code(volts)))) / STEPS_PER_LSB,
+                "conversions": len(codes)}
     if bench == "supply_ripple":
         if len(codes) < 9:
             raise MeasureError(f"{len(codes)} conversions, where one quiet and eight under ripple are needed")

@@ -177,3 +177,15 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert measure.main(["measure", "convert_dc"]) == 0
     printed = capsys.readouterr().out
     assert "line_error_lsb = " in printed and "end_error_lsb = " in printed
+
+
+def test_transition_error_finds_a_missing_code():
+    volts = np.array([255.5, 256.5, -0.5, 0.5]) * LSB
+    good = np.round(measure.ideal_code(volts)).astype(int)
+    assert measure.figures("transitions", synthetic_trace(volts, good), VDD)["transition_error_lsb"] < 0.1
+    missing = good.copy()
+    missing[1] -= 4
+    assert measure.figures("transitions", synthetic_trace(volts, missing), VDD)["transition_error_lsb"] == pytest.approx(1.0, abs=0.01)
+    missing = good.copy()
+    missing[2] += 8
+    assert measure.figures("transitions", synthetic_trace(volts, missing), VDD)["transition_error_lsb"] == pytest.approx(2.0, abs=0.01)

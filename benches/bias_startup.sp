@@ -70,5 +70,7 @@ end
 let final_ua = ifin_a * 1e6
 let pd_current_ua = -pd_supply * 1e6
 print settle_release_us settle_ramp_us settle_us final_ua pd_current_ua
+rusage time
+quit
 .endc
 .end

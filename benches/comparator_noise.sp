@@ -55,5 +55,7 @@ let gain = ac1.gain
 let outcm_v = op1.outcm_v
 let bw_mhz = ac1.bw_mhz
 print outcm_v gain bw_mhz vn_in_uv noise_lsb
+rusage time
+quit
 .endc
 .end

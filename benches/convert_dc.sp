@@ -82,6 +82,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata trace.txt v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top)
+rusage time
 quit
 .endc
 

@@ -67,6 +67,7 @@ let settle_lsb_lsb = abs(lsb_at20_v - lsb_final_v) / lsb
 echo "settle_lsb_lsb = $&settle_lsb_lsb"
 let lsb_weight = (lsb_final_v - msb_final_v) / lsb
 echo "lsb_weight = $&lsb_weight"
+rusage time
 .endc
 
 .end

@@ -147,6 +147,7 @@ echo "decisions_wrong = $&decisions_wrong"
 echo "easy_decisions_wrong = $&easy_decisions_wrong"
 echo "latch_decision_ns = $&latch_decision_ns"
 echo "latch_input_mv = $&latch_input_mv"
+rusage time
 .endc
 
 .end

@@ -113,6 +113,7 @@ let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sample
 let sampler_excess_v = sampler_max_v - vecmax(vdda)
 echo "sampler_max_v = $&sampler_max_v"
 echo "sampler_excess_v = $&sampler_excess_v"
+rusage time
 .endc
 
 .end

@@ -9,7 +9,7 @@ xtinvn SAMPLE_TOPB SAMPLE_TOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 * top-plate reset
 * lvt transmission gates, because at ss_cold a plain device passing 0.9 V is below threshold; the LSB-segment node
 * is reset with the top plate so that it has a DC path and starts every conversion at VCM
-* 8 um a side: 2.5 kohm at ss_cold, 1.6 ns on the 32u array
+* 8 um a side: 2.3 kohm at ss_cold, 1.5 ns on the 32u array
 xrtopn TOP SAMPLE_TOP VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xrtopp TOP SAMPLE_TOPB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xrlsbn LSBTOP SAMPLE_TOP VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,13 +1,15 @@
 .subckt sampler VIN SAMPLE BOOT VDDA VSS
 
 * sample complements
-* the ground switch turns on fast and off slowly, and the discharge the other way round, so that the capacitor
-* bottom is grounded before BOOT discharges (BOOT falls with it to VDDA first) and BOOT is boosted from a grounded
-* bottom plate (no undershoot below VSS when the boost pfet opens)
+* GNDON rises fast and falls slowly, DISON the other way round. The capacitor bottom is then grounded before
+* BOOT discharges, so BOOT first falls with it to about VDDA, and it stays grounded while BOOT is first boosted.
 xgndp GNDON SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgndn GNDON SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdisp DISON SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdisn DISON SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 4x4 loads: the edge of SAMPLE would otherwise kick these weakly driven nodes 0.4 V past the rails
+xgndcap GNDON VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 mult=1
+xdiscap DISON VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 mult=1
 
 * boost capacitor
 * 14x14: 400 fF, about ten times the gate load of the 47 unit input switches and the keepers on BOOT
@@ -25,12 +27,13 @@ xinput VIN BOOT CBOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * gate of the boost pfet
 xgateup GATE SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgatekick GATE SAMPLE CBOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.42x1: weaker than the pull-up, so GATE goes high quickly when SAMPLE falls
+* 0.42x0.5: weaker than the pull-up, so GATE goes high once BOOT has fallen to about VDDA
 xgatehold GATE BOOT CBOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BOOT discharge
-* the protection device takes its gate from GATE and its source is held at VIN through xclamp while tracking, so it stays off and never sees more than VDDA across drain and source
-xprotect BOOT GATE MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xprotect takes its gate from GATE, and xclamp holds its source at VIN while tracking, so it stays off
+* with exactly VDDA from drain to source
+xprotect BOOT GATE MID VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclamp MID BOOT CBOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdischarge MID DISON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

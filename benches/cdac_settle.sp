@@ -68,6 +68,7 @@ echo "settle_lsb_lsb = $&settle_lsb_lsb"
 let lsb_weight = (lsb_final_v - msb_final_v) / lsb
 echo "lsb_weight = $&lsb_weight"
 rusage time
+quit
 .endc
 
 .end

@@ -148,6 +148,7 @@ echo "easy_decisions_wrong = $&easy_decisions_wrong"
 echo "latch_decision_ns = $&latch_decision_ns"
 echo "latch_input_mv = $&latch_input_mv"
 rusage time
+quit
 .endc
 
 .end

@@ -114,6 +114,7 @@ let sampler_excess_v = sampler_max_v - vecmax(vdda)
 echo "sampler_max_v = $&sampler_max_v"
 echo "sampler_excess_v = $&sampler_excess_v"
 rusage time
+quit
 .endc
 
 .end

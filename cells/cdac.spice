@@ -3,6 +3,8 @@
 * sample complements
 xsinvp SAMPLEB SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinvn SAMPLEB SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinvp SAMPLE_TOPB SAMPLE_TOP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtinvn SAMPLE_TOPB SAMPLE_TOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * late sample for the VCM switches
 * 0.42x10 um on 34 fF keeps the VCM switches open until BOOT has fallen (up to 15 ns at ss_cold).
@@ -12,9 +14,6 @@ xlaten SAMPLE_LATE SAMPLEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 
 xlatecap SAMPLE_LATE VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 mult=1
 xlatebp SAMPLE_LATEB SAMPLE_LATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatebn SAMPLE_LATEB SAMPLE_LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-xtinvp SAMPLE_TOPB SAMPLE_TOP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtinvn SAMPLE_TOPB SAMPLE_TOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * top-plate reset
 * lvt transmission gates, because at ss_cold a plain device passing 0.9 V is below threshold; the LSB-segment node

@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each entry is a failure met while the design was built, with its cause and the fix that went in.
+
+Whole-circuit decks
+-------------------
+
+Second analysis in batch mode
+   The first convert_dc run finished its transient and then failed with "This VVP simulation has already
+   run and can not be reused". In batch mode ngspice runs the analysis again after the control section,
+   and the Icarus image inside d_cosim cannot be started twice. Every deck that runs from a control
+   section now ends it with ``rusage time`` and ``quit``, so each analysis runs once and the log
+   gives its CPU time.
+
+Power measure on an unsaved vector
+   ``.meas ... avg par('...')`` builds a hidden source whose vector is not written once ``.save`` lists
+   the nodes, so power_mw failed. The deck now averages each supply and reference current on its own
+   and combines them in a ``param`` measure.
+
+Data outputs through kit buffers
+   Thirteen sky130_fd_sc_hd buffers on DATA and DONE added about 80 transistors that only drive the
+   10 fF pin loads. They were removed. The dac_bridge of each output models the controller's own
+   driver, and the kit buffers stay on every line that reaches an analog block.
+
+Power-down leakage of the cdac
+   wakeup at ff_hot gave 2.12 uA of VDDA current in power-down, against the 2 uA limit. A
+   block-by-block run found 0.93 uA in each cdac, 0.10 uA in each sampler and 0.11 uA in the
+   comparator and bias. In power-down HI, LO and SAMPLE are low, so the CMONB inverter of every bit
+   holds its output low and its plain pfet_01v8 pull-up (2 um, l = 0.15) is the one decode device that
+   is off, at about 43 nA/um. Those pull-ups are now pfet_01v8_hvt. The same block run gives 0.06 uA
+   a side, and cdac_settle at ss_cold is unchanged (0.45 ns).
+
+Sampler and cdac
+----------------
+
+Protection device of the bootstrap
+   With its gate at VDDA, as in the usual bootstrap, the protection device saw VIN + Vth (about
+   2.1 V) from drain to source while tracking at VIN = 1.5 V. Its gate now comes from the boost pfet's
+   gate node, which sits at VIN while tracking, and a clamp holds its source at VIN, so it sees
+   VDDA.
+
+Bootstrap edges
+   With one SAMPLE inverter, xprotect saw 2.54 V at tt. At the hold edge its source was grounded
+   while BOOT was still at VIN + VDDA, and at the track edge the capacitor's bottom plate undershot
+   to -0.3 V. Two skewed inverters now order the edges (ground switch on fast and off slowly, the
+   discharge the other way round), xprotect is 3 um wide, and its gate hold is weaker. Their
+   weakly driven outputs then kicked 0.15 to 0.4 V past the rails on the SAMPLE edge, which 4 x 4 um
+   MIM loads reduce. A miss remains: in sampler_track the largest voltage across a sampler device is
+   VDDA + 0.10 to 0.11 V at every corner, for under a nanosecond at the SAMPLE edges.
+
+Input shorted to VCM after tracking
+   The VCM switches closed within 0.3 ns of SAMPLE falling while BOOT took up to 15 ns to fall, so the
+   input switches joined VIN to VCM for that time (1.9 mA and 19 pC a side at ss_cold, full scale).
+   The sample was already taken, so codes did not move. A slow-falling SAMPLE_LATE (0.42 x 10 um on
+   34 fF) now drives the VCM decode. The sampler's own ground switch still overlaps its input switch
+   for about 6 pC from VIN at ss_cold, full scale.
+
+Plain nfet as a VCM switch
+   A 1 um nfet_01v8 passing 0.9 V has 3 Mohm at ss_cold, against 71 kohm for nfet_01v8_lvt and
+   25 kohm for pfet_01v8_lvt (cells/tables/cdac_switch_ron.txt). The VCM and top-plate switches are
+   lvt transmission gates.
+
+Inner-node measures
+   ``.meas`` on ``v(a,b)`` of inner nodes failed with "no such vector" once ``.save`` limited the
+   saved nodes. Those benches measure in the control section on ``let`` vectors.
+
+Comparator and bias
+-------------------
+
+Kit model bin with a negative Pclm
+   The start-up pull-up, a pfet_01v8 of 0.42 x 20 um, stopped ngspice at ss with "Fatal: Pclm not
+   positive", because that size falls in a model bin with a negative Pclm. It is now 0.42 x 15 um.
+
+Start-up that never switched off
+   At tt the start-up node sat at 0.84 V and the bias ran at 17.5 uA, because its pull-down (an
+   nfet_01v8 of 1 x 0.5 um on NBIAS) was too weak against the pull-up. An nfet_01v8_lvt of 3 x 1 um
+   now holds that node near 10 mV.
+
+Preamp gain and common mode
+   The first sizing (diode 4 x 1.5, bleed 2 x 2) gave a gain of 5.2 and 0.776 V of output common mode
+   at ss_cold. A 3 x 2 bleed that carries about three quarters of each side's current and a 3 x 1.5
+   diode give a gain of 8.1 and 0.82 V, with the bandwidth at 77 MHz or more.
+
+Latch that repeated its last decision
+   A NAND SR latch driven straight from the StrongARM nodes loaded them unequally in each held
+   state, so an input stepping between +1 mV and -1 mV gave the same answer every time. Equal
+   low-threshold inverters now sit between the StrongARM and a NOR SR latch. The hysteresis is
+   0.08 mV (ramp up against ramp down).
+
+Preamp input capacitance
+   The preamp's input is about 76 fF with differential drive, not the 36 fF of its gates, because
+   the pair's gate-drain capacitance is multiplied by the gain. The top-plate attenuation is
+   therefore 0.63 / (0.63 + 0.076 + 0.015) = 0.874, which comparator_noise uses to refer its noise to
+   the ADC's LSB.
+
+Controller and flow
+-------------------
+
+False shorts after extraction
+   The flow report counted 1238 shorts and spacing faults on 6_final.odb while the router reported
+   none, because ``drt::check_drc`` ran after ``extract_parasitics`` had rewritten the wires. The check
+   now runs first, right after the database is read.
+
+``$isunknown`` on a concatenation
+   Every sample of the logic bench was reported unknown while every bit was known. Icarus 13 returns 1
+   for ``$isunknown`` of a concatenation. The bench tests ``^{...} === 1'bx`` instead.
+
+Lost exit code of the flow
+   The flow's ``run`` target pipes openroad through ``tee``, so a failing report script still exited
+   0. flow/run_flow.sh fails unless all three figure lines are printed.

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases through it at the worst
+corner. A second reading of the plan and the specification added one more case (R1 below). Each row
+gives the failing case, its severity, the fix that is now in the design, and the test or run that
+covers it with its result. Results are from the schematic unless the row says otherwise, and each
+names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - pfet_01v8 diode loads leave the preamp output near 0.4 V at ss_cold, 1.62 V, and the latch
+       then needs 18 to 300 ns to regenerate.
+     - blocker
+     - pfet_01v8_lvt diode loads with a bleed (cells/preamp.spice).
+     - comparator_noise prints the output common mode: 0.819 V at ss_cold, 0.980 V at ss_hot.
+       comparator_settle prints it from a transient. Latch decision for 1 mV at ss_cold: 1.90 ns
+       (cells/tables/latch_delay.sp). convert_dc at ss_cold: line error 0.57 LSB.
+   * - 2
+     - Top-plate sampling takes the preamp's nonlinear gate charge with the input, for about 1 LSB
+       of crossover error and 2 to 4 dB of SNDR that the model does not see.
+     - major
+     - Bottom-plate sampling. SAMPLE_TOP ties both top plates and both LSB-segment nodes to VCM,
+       and opens one half cycle before the bottom plates leave the input.
+     - convert_dc at tt: line error 0.57 LSB, end codes within 0.30 LSB of ideal. agreement at tt:
+       see R-agreement in the README.
+   * - 3
+     - The DAC (2.9 ns) and a 40 MHz preamp that is never reset each took the whole 25 ns window,
+       leaving 0.9 to 2.1 LSB of residue error after the 256 LSB step.
+     - major
+     - DAC time constant of 1 ns or less with 10 ohm references, preamp bandwidth of 60 MHz or
+       more.
+     - cdac_settle and comparator_settle at ss_cold and ss_hot (decisions 2 and 3 half an LSB
+       either side of the 256 and 128 LSB steps): see the rows of the README. Preamp bandwidth
+       96 MHz at ss_cold, 77 MHz at ss_hot. ``make transitions`` converts the whole circuit half an
+       LSB either side of the transitions of comparisons 1 to 3.
+   * - 4
+     - A latch pair sized from the plain mismatch constant has twice the offset, because the kit
+       multiplies small nfet_01v8 draws.
+     - major
+     - Latch pair 6 x 0.15 um, offset budget counted with the kit's factor.
+     - comparator_offset, 30 fixed-seed samples at ss_cold on the schematic: sigma 2.75 mV.
+   * - 5
+     - The LSB-segment node had no DC path, so the operating point was singular and the node kept a
+       random charge.
+     - major
+     - SAMPLE_TOP switches tie the LSB-segment node to VCM with the top plate.
+     - convert_dc logs at tt and ss_cold carry no transient-operating-point note.
+   * - 6
+     - A 10-cycle wake hold-off let comparison 1 fire 0.73 us after PD release, before the bias
+       row's 1 us.
+     - major
+     - 15-cycle hold-off. Comparison 1 fires 1.025 us or more after release.
+     - logic bench checks the hold-off (failures = 0). wakeup at tt: 1.776 us.
+   * - 7
+     - CI time was budgeted as one whole-circuit run, while the rows need thirteen.
+     - major
+     - CPU time budgeted per bench and corner. Circuit faults aimed at block benches and the
+       model.
+     - CPU seconds of each bench in the README. convert_dc at ss_cold took 407 s.
+   * - 8
+     - Offset sizing leaves the comparator quieter than the 0.15 to 0.25 LSB target, where four
+       repeats gain only about 1 dB.
+     - major
+     - One joint sizing of preamp and latch. The averaging-gain stretch row stays printed unmet
+       with its figure.
+     - comparator_noise at ss_hot: 0.123 LSB (estimate from .noise). model at ss_hot: averaging
+       gain 1.04 dB, missed against the 1.5 dB stretch. tests/test_model.py sweeps 0.07, 0.10,
+       0.15 and 0.25 LSB.
+   * - 9
+     - The slow-ramp case of bias_startup timed from the ramp's start gave 5 to 8 us.
+     - minor
+     - Timed from the moment VDDA is final, zero if already settled, not started if under half
+       its final current then.
+     - bias_startup at ss_cold: 0.047 us (PD release case), ramp case 0.
+   * - 10
+     - The CDAC split put seven bits in the MSB segment.
+     - minor
+     - 16u..1u for bits 8 to 4, 8u..1u and a termination behind the bridge.
+     - cells/cdac.spice. The model reads the split from the netlist and refuses any other
+       (tests/test_model.py).
+   * - 11
+     - At exact mid-scale comparison 1 sees zero input.
+     - minor
+     - Mid-scale benches use +1.17 mV.
+     - supply_ripple and wakeup at tt both give code 2048 at mid-scale, from two decks with
+       different time-step histories. The same deck was not rerun with a second time step.
+   * - 12
+     - The fourth repeat was registered on the edge that loaded DATA.
+     - minor
+     - Repeats registered by the edge of cycle 18, DATA at cycle 19.
+     - logic bench (all-ones and fourth-only repeat patterns), failures = 0. The planted fault
+       data_load_on_last_repeat makes it fail.
+   * - 13
+     - A cross-coupled PMOS load cannot meet both the offset share and the bandwidth.
+     - minor
+     - Diode loads with a current bleed, the bleed's mismatch counted.
+     - comparator_noise AC run with the latch load: 96 MHz at ss_cold, 77 MHz at ss_hot.
+       comparator_offset as in 4.
+   * - 14
+     - A transmission gate passing 0.9 V at ss_cold is below threshold on both devices.
+     - major
+     - VCM switches of nfet_01v8_lvt and pfet_01v8_lvt sized at ss_cold.
+     - cdac_settle at ss_cold: see the README. convert_dc at ss_cold passes.
+   * - R1
+     - A converter with a stuck output passes every whole-circuit row away from typical: a flat
+       line has no line error, and a stuck code never moves under ripple or after wake-up. A
+       large gain error or reversed polarity passes convert_dc too.
+     - major
+     - Own rows in signoff/tavac.toml hold the end codes of convert_dc, the quiet code of
+       supply_ripple and the settled code of wakeup within 4 LSB of their ideal codes at every
+       corner.
+     - tests/test_measure.py shows a stuck and a reversed output failing the end-code figure.
+       convert_dc at tt: 0.30 LSB; supply_ripple and wakeup at tt: 0.001 LSB.

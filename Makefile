@@ -23,7 +23,7 @@ test: rtl
 signoff: rtl
 	signoff run signoff/tavac.toml
 
-# whole circuit half an LSB either side of the major transitions; about 15 CPU minutes a corner
+# whole circuit half an LSB either side of the major transitions, about 11 CPU minutes a corner
 TRANSITION_CORNERS := tt ss_cold ss_hot ff_hot
 
 transitions: rtl

@@ -30,18 +30,22 @@ names the run that made it.
      - major
      - Bottom-plate sampling. SAMPLE_TOP ties both top plates and both LSB-segment nodes to VCM,
        and opens one half cycle before the bottom plates leave the input.
-     - convert_dc at tt: line error 0.57 LSB, end codes within 0.30 LSB of ideal. agreement at tt:
-       see R-agreement in the README.
+     - convert_dc at every corner: line error 0.571 to 0.573 LSB, end codes within 0.30 LSB of
+       ideal. agreement at tt: the model and the transistors give the same eight codes.
    * - 3
      - The DAC (2.9 ns) and a 40 MHz preamp that is never reset each took the whole 25 ns window,
        leaving 0.9 to 2.1 LSB of residue error after the 256 LSB step.
      - major
      - DAC time constant of 1 ns or less with 10 ohm references, preamp bandwidth of 60 MHz or
        more.
-     - cdac_settle and comparator_settle at ss_cold and ss_hot (decisions 2 and 3 half an LSB
-       either side of the 256 and 128 LSB steps): see the rows of the README. Preamp bandwidth
-       96 MHz at ss_cold, 77 MHz at ss_hot. ``make transitions`` converts the whole circuit half an
-       LSB either side of the transitions of comparisons 1 to 3.
+     - cdac_settle at ss_cold: DAC time constant 0.45 ns, 0.02 LSB left 20 ns after the 256 LSB
+       step. comparator_settle at ss_cold and ss_hot (decisions 2 and 3 half an LSB either side of
+       the 256 and 128 LSB steps, other capacitors at VCM): no wrong decision, residue error at the
+       latch 0.030 and 0.035 LSB after the 256 LSB step, 0.046 and 0.055 LSB after the 128 LSB
+       step. Preamp bandwidth 96 MHz at ss_cold, 77 MHz at ss_hot. ``make transitions`` (14 levels half an LSB either side of the
+       transitions at 0, 128, 256 and 384 LSB from mid-scale, both signs): every code is the ideal
+       one at tt, ss_cold, ss_hot and ff_hot (largest error 0.004 LSB), 624 to 652 CPU seconds a
+       corner.
    * - 4
      - A latch pair sized from the plain mismatch constant has twice the offset, because the kit
        multiplies small nfet_01v8 draws.
@@ -53,19 +57,22 @@ names the run that made it.
        random charge.
      - major
      - SAMPLE_TOP switches tie the LSB-segment node to VCM with the top plate.
-     - convert_dc logs at tt and ss_cold carry no transient-operating-point note.
+     - No convert_dc, supply_ripple or wakeup log of the CI run carries the transient
+       operating-point note, at any corner. A separate op check of cells/tavac.spice was not run.
    * - 6
      - A 10-cycle wake hold-off let comparison 1 fire 0.73 us after PD release, before the bias
        row's 1 us.
      - major
      - 15-cycle hold-off. Comparison 1 fires 1.025 us or more after release.
-     - logic bench checks the hold-off (failures = 0). wakeup at tt: 1.776 us.
+     - logic bench checks the hold-off (failures = 0). wakeup: 1.776 us at every corner.
    * - 7
      - CI time was budgeted as one whole-circuit run, while the rows need thirteen.
      - major
      - CPU time budgeted per bench and corner. Circuit faults aimed at block benches and the
        model.
-     - CPU seconds of each bench in the README. convert_dc at ss_cold took 407 s.
+     - CPU seconds of each bench and corner in the README: 431 to 514 s for convert_dc and
+       supply_ripple, 190 to 229 s for wakeup. One whole CI run with the three faults took 17 min
+       51 s on 8 cores.
    * - 8
      - Offset sizing leaves the comparator quieter than the 0.15 to 0.25 LSB target, where four
        repeats gain only about 1 dB.
@@ -80,7 +87,8 @@ names the run that made it.
      - minor
      - Timed from the moment VDDA is final, zero if already settled, not started if under half
        its final current then.
-     - bias_startup at ss_cold: 0.047 us (PD release case), ramp case 0.
+     - bias_startup at every corner, both cases printed: 0.024 to 0.047 us after PD release, 0 for
+       the ramp, which has settled when VDDA is final.
    * - 10
      - The CDAC split put seven bits in the MSB segment.
      - minor
@@ -109,7 +117,8 @@ names the run that made it.
      - A transmission gate passing 0.9 V at ss_cold is below threshold on both devices.
      - major
      - VCM switches of nfet_01v8_lvt and pfet_01v8_lvt sized at ss_cold.
-     - cdac_settle at ss_cold: see the README. convert_dc at ss_cold passes.
+     - cdac_settle at ss_cold: 0.45 ns, against 0.37 ns at ff_hot. convert_dc at ss_cold: line
+       error 0.571 LSB.
    * - R1
      - A converter with a stuck output passes every whole-circuit row away from typical: a flat
        line has no line error, and a stuck code never moves under ripple or after wake-up. A
@@ -119,4 +128,5 @@ names the run that made it.
        supply_ripple and the settled code of wakeup within 4 LSB of their ideal codes at every
        corner.
      - tests/test_measure.py shows a stuck and a reversed output failing the end-code figure.
-       convert_dc at tt: 0.30 LSB; supply_ripple and wakeup at tt: 0.001 LSB.
+       In the CI run: end codes within 0.303 LSB, quiet and settled codes within 0.001 LSB, at every
+       corner.

@@ -114,6 +114,9 @@ doc/design_notes.rst.
   (signoff/pending).
 - The averaging-gain stretch row is missed (0.87 to 1.04 dB against 1.5 dB), because the offset
   sizing leaves the comparator quieter than the noise at which four repeats pay off.
+- comparator_noise integrates the preamplifier's .noise, but takes the latch's share as a hand
+  estimate (0.66 mV rms at the latch input, from 4kT gamma over gm and the integration time,
+  divided by the preamp gain), not from a simulation of the latch.
 - In sampler_track the largest voltage across a sampler device is VDDA + 0.10 to 0.11 V, for under a
   nanosecond at the SAMPLE edges, against the plan's rule of no more than VDDA.
 

@@ -7,7 +7,7 @@ def test_body_drops_title_includes_and_end(tmp_path):
     path = tmp_path / "bench.sp"
     path.write_text("a title line\n.include ../cells/x.spice\n.lib kit tt\nv1 a 0 1\n.model m d_cosim sim_args=[\"$ROOT/b.vvp\"]\n.end\n")
     text = deck.body(path, root=tmp_path)
-    assert "title" not in text and ".include" not in text and ".lib" not in text and ".end" not in text.split()
+    assert "a title line" not in text and ".include" not in text and ".lib" not in text and ".end" not in text.split()
     assert "v1 a 0 1" in text
     assert f"{tmp_path}/b.vvp" in text
 

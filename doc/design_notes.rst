@@ -109,3 +109,11 @@ False shorts after extraction
 Lost exit code of the flow
    The flow's ``run`` target pipes openroad through ``tee``, so a failing report script still exited
    0. flow/run_flow.sh fails unless all three figure lines are printed.
+
+Tests
+-----
+
+Deck-reader test that matched its own folder
+   The first test of the deck reader checked that the word "title" was gone from the deck body, and
+   failed because pytest's temporary folder, named after the test, holds that word and is written
+   into the body through $ROOT. The test now looks for the whole title line.

@@ -16,9 +16,12 @@ rvcm vcm_src vcm 10
 
 * differential input: 256 LSB plus and minus half an LSB, 384 LSB plus and minus half an LSB, then 256 LSB plus 0.2 mV,
 * which leaves about 1 mV at the latch input
-vinp inp_src 0 pwl(0 {vcm+0.3005859375} 675n {vcm+0.3005859375} 675.5n {vcm+0.2994140625} 1075n {vcm+0.2994140625} 1075.5n {vcm+0.4505859375} 1475n {vcm+0.4505859375} 1475.5n {vcm+0.4494140625} 1875n {vcm+0.4494140625} 1875.5n {vcm+0.3001})
+* cm_shift moves both inputs together, and the sampled top plates then sit near vcm - 0.93 cm_shift
+* (about 0.76 V at +0.15 V and 1.04 V at -0.15 V)
+.param cm_shift=0
+vinp inp_src 0 pwl(0 {vcm+cm_shift+0.3005859375} 675n {vcm+cm_shift+0.3005859375} 675.5n {vcm+cm_shift+0.2994140625} 1075n {vcm+cm_shift+0.2994140625} 1075.5n {vcm+cm_shift+0.4505859375} 1475n {vcm+cm_shift+0.4505859375} 1475.5n {vcm+cm_shift+0.4494140625} 1875n {vcm+cm_shift+0.4494140625} 1875.5n {vcm+cm_shift+0.3001})
 rinp inp_src vinp 100
-vinn inn_src 0 pwl(0 {vcm-0.3005859375} 675n {vcm-0.3005859375} 675.5n {vcm-0.2994140625} 1075n {vcm-0.2994140625} 1075.5n {vcm-0.4505859375} 1475n {vcm-0.4505859375} 1475.5n {vcm-0.4494140625} 1875n {vcm-0.4494140625} 1875.5n {vcm-0.3001})
+vinn inn_src 0 pwl(0 {vcm+cm_shift-0.3005859375} 675n {vcm+cm_shift-0.3005859375} 675.5n {vcm+cm_shift-0.2994140625} 1075n {vcm+cm_shift-0.2994140625} 1075.5n {vcm+cm_shift-0.4505859375} 1475n {vcm+cm_shift-0.4505859375} 1475.5n {vcm+cm_shift-0.4494140625} 1875n {vcm+cm_shift-0.4494140625} 1875.5n {vcm+cm_shift-0.3001})
 rinn inn_src vinn 100
 
 * controls: five conversion frames of 400 ns from 300 ns, comparison 1 needs no DAC move
@@ -60,8 +63,10 @@ xlat outp outn comp_clk comp compb vdda 0 latch
 ccomp comp 0 10f
 ccompb compb 0 10f
 
-.tran 0.05n 2300n
-.save v(vdda) v(comp_clk) v(comp) v(outp) v(outn) v(xlat.ip) v(xlat.in)
+* The maximum step is 0.5 ns. Against 0.05 ns at ss_cold on the schematic it moved the residues by under
+* 0.001 LSB and the latch times by 0.06 ns, and cut the analysis from 502 s to 86 s.
+.tran 0.5n 2300n
+.save v(vdda) v(comp_clk) v(comp) v(outp) v(outn) v(xlat.ip) v(xlat.in) v(topp) v(topn)
 
 .control
 run
@@ -72,7 +77,9 @@ let common = (v(outp) + v(outn)) / 2
 let clock = v(comp_clk) - halfway
 let decided = v(xlat.ip) + v(xlat.in) - halfway
 
-* preamp output common mode just before comparison 2 of the first frame
+* top-plate common mode of the first frame once sampled, and preamp output common mode just before comparison 2
+let top_common = (v(topp) + v(topn)) / 2
+meas tran top_cm_v find top_common at=524n
 meas tran preamp_cm_v find common at=574n
 
 * decisions at the end of each evaluation

@@ -84,6 +84,20 @@ def conversions(trace, vdd):
     return found
 
 
+def sampled_common_mode(trace, vdd, times):
+    """Input common mode at the sampling instant before each of these done times."""
+    time = _column(trace, "time")
+    common = (_column(trace, "vinp") + _column(trace, "vinn")) / 2
+    instants = edges(time, _column(trace, "xdut.sample_top"), vdd / 2, rising=False)
+    found = []
+    for done in times:
+        before = instants[instants < done]
+        if not before.size:
+            raise MeasureError(f"done at {done * 1e6:.3f} us follows no sampling instant")
+        found.append(float(np.interp(before[-1], time, common)))
+    return np.array(found)
+
+
 def ideal_code(volts):
     """Mean data, in quarter LSB, of a noiseless converter over the code that holds this differential input."""
     return STEPS_PER_LSB * (volts / LSB + CODES / 2) - STEPS_PER_LSB / 2
@@ -137,8 +151,9 @@ def figures(bench, trace, vdd):
         return {"line_error_lsb": line_error_lsb(volts, codes), "end_error_lsb": end_error_lsb(volts, codes),
                 "conversions": len(codes)}
     if bench == "transitions":
+        common = sampled_common_mode(trace, vdd, times)
         return {"transition_error_lsb": float(np.max(np.abs(codes - ideal_code(volts)))) / STEPS_PER_LSB,
-                "conversions": len(codes)}
+                "conversions": len(codes), "input_cm_v": float(np.mean(common))}
     if bench == "supply_ripple":
         if len(codes) < 9:
             raise MeasureError(f"{len(codes)} conversions, where one quiet and eight under ripple are needed")

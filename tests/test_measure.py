@@ -189,3 +189,33 @@ def test_transition_error_finds_a_missing_code():
     missing = good.copy()
     missing[2] += 8
     assert measure.figures("transitions", synthetic_trace(volts, missing), VDD)["transition_error_lsb"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_transitions_report_the_sampled_common_mode():
+    volts = np.array([-384.5, 384.5, -0.5, 0.5]) * LSB
+    good = np.round(measure.ideal_code(volts)).astype(int)
+    trace = synthetic_trace(volts, good)
+    for name in ["vinp", "vinn"]:
+        trace[name] = trace[name] + 0.15
+    found = measure.figures("transitions", trace, VDD)
+    assert found["input_cm_v"] == pytest.approx(1.05, abs=1e-6)
+    assert found["transition_error_lsb"] < 0.1
+    trace["vinn"] = trace["vinn"] - 0.3
+    assert measure.figures("transitions", trace, VDD)["input_cm_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_common_mode_is_taken_at_the_sampling_instant():
+    trace = synthetic_trace([0.0, 0.0], [2046, 2046])
+    time = trace["time"]
+    # a common-mode kick while sample_top is high must not count
+    second = 1e-6 + 20 * PERIOD
+    early = (time >= second) & (time < second + PERIOD)
+    trace["vinp"][early] += 0.5
+    trace["vinn"][early] += 0.5
+    times = [rise for rise, _, _ in measure.conversions(trace, VDD)]
+    assert measure.sampled_common_mode(trace, VDD, times) == pytest.approx([0.9, 0.9], abs=1e-6)
+    with pytest.raises(MeasureError, match="sampling instant"):
+        measure.sampled_common_mode(trace, VDD, [0.5e-6])
+    del trace["vinn"]
+    with pytest.raises(MeasureError, match="vinn"):
+        measure.figures("transitions", trace, VDD)

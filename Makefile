@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl logic flow test signoff transitions clean
+.PHONY: all rtl logic flow test signoff transitions crossed layout layout-plots clean
 
 all: rtl
 
@@ -20,19 +20,39 @@ flow:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/tavac.toml
+	signoff run signoff/comparator.toml
 
-# whole circuit half an LSB either side of the major transitions, about 11 CPU minutes a corner
+# whole circuit half an LSB either side of the major transitions, 11 to 28 CPU minutes a run
+# the corners run side by side and the input common-mode shifts one after another, so four cores are used
 TRANSITION_CORNERS := tt ss_cold ss_hot ff_hot
+TRANSITION_SHIFTS := 0 -0.15 0.15
 
-transitions: rtl
+transitions: rtl layout
 	@mkdir -p $(BUILD)/transitions
 	@for corner in $(TRANSITION_CORNERS); do \
-	    signoff sim signoff/tavac.toml transitions --corner $$corner -j 1 --out $(BUILD)/transitions/$$corner \
-	        > $(BUILD)/transitions/$$corner.log 2>&1 & \
+	    for shift in $(TRANSITION_SHIFTS); do \
+	        signoff sim signoff/tavac.toml transitions --corner $$corner --at cm_shift=$$shift -j 1 \
+	            --out $(BUILD)/transitions/$$corner/cm$$shift > $(BUILD)/transitions/$$corner.cm$$shift.log 2>&1; \
+	    done & \
 	done; wait
 	@cat $(BUILD)/transitions/*.log
+
+# block benches at the crossings of process, supply, temperature and passives that the locked corners leave out
+crossed: rtl layout
+	signoff sim benches/crossed/corners.toml bias_startup sampler_track cdac_settle comparator_noise comparator_settle \
+	    -j 4 --out $(BUILD)/crossed
+
+# comparator layouts for build/gds, and their pictures for doc/plots with KLayout's Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(PYTHON) layout/comparator.py
+
+layout-plots: layout
+	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/preamp.gds doc/plots/preamp_layout.png
+	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/latch.gds doc/plots/latch_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -37,11 +37,4 @@ xb2 OUTN IP BX VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xb3 OUTN IP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xb4 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire loads
-cw1 SP VSS 2f
-cw2 SN VSS 2f
-cw3 IP VSS 1f
-cw4 IN VSS 1f
-cw5 OUTP VSS 2f
-cw6 OUTN VSS 2f
 .ends

@@ -41,6 +41,7 @@ transitions: rtl layout
 
 # block benches at the crossings of process, supply, temperature and passives that the locked corners leave out
 crossed: rtl layout
+	rm -rf $(BUILD)/crossed
 	signoff sim benches/crossed/corners.toml bias_startup sampler_track cdac_settle comparator_noise comparator_settle \
 	    -j 4 --out $(BUILD)/crossed
 

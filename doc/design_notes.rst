@@ -90,9 +90,46 @@ Latch that repeated its last decision
 
 Preamp input capacitance
    The preamp's input is about 76 fF with differential drive, not the 36 fF of its gates, because
-   the pair's gate-drain capacitance is multiplied by the gain. The top-plate attenuation is
-   therefore 0.63 / (0.63 + 0.076 + 0.015) = 0.874, which comparator_noise uses to refer its noise to
-   the ADC's LSB.
+   the pair's gate-drain capacitance is multiplied by the gain. A fixed top-plate attenuation of
+   0.874 built from that figure stopped being right once the pair was resized, so comparator_noise
+   now measures the attenuation at each corner with a transient of both cdac sides loaded by the
+   preamp (0.80 at ss_hot with the extracted comparator).
+
+Preamp tail out of saturation at low top-plate common mode
+   With an nfet_01v8 input pair of 16 x 0.5 um, an input common mode 0.15 V above VCM put the
+   sampled top plates near 0.76 V and left 0.09 V under the pair at ss_cold, so the tail went into
+   triode while the bleed kept its current. Gain rose by 27% and the bandwidth fell by 27% against
+   the value at VCM (preamp_range at ss_cold on the first schematic). The pair is now
+   nfet_01v8_lvt 32 x 0.5 um, which leaves about 0.2 V under it at that common mode and keeps the
+   pair's offset at 1.93 mV. preamp_range on the extracted preamp gives 4.2% and 6.9% at ss_cold.
+
+Preamp tail drawn narrower than the bias diode
+   The first layout drew the preamp tail as four 2.5 um fingers, while the bias diode that it
+   mirrors is one 5 um device. The narrow-width shift of nfet_01v8_lvt lowered the tail current,
+   so the extracted preamp at ss_hot had a gain of 10.7 and a bandwidth of 50 MHz, against 9.1 and
+   77 MHz on the schematic (comparator_noise). The tail is now two 5 um fingers, and the extracted
+   bandwidth at ss_hot is 61 to 68 MHz over the common-mode range (preamp_range).
+
+Systematic offset of the drawn latch
+   The first latch layout had a mismatch-free offset of -0.68 mV at ff_hot, referred to the
+   comparator input, against -0.09 mV for the schematic, and comparator_settle then decided wrong
+   half an LSB from the 256 and 128 LSB steps. Node capacitances of DP and DN differed by 0.6 fF,
+   but balancing them alone made the offset worse (-1.58 mV). The cause was unequal coupling into
+   the regeneration nodes: each pair's gate bars ran beside different neighbours, and mirrored met2
+   tracks sat at different heights (CLK to SN 0.30 fF against CLK to SP 0.10 fF, INP to SP 0.30 fF
+   against INN to SN 0.01 fF). Every latch row that holds both halves is now point-symmetric, the
+   pairs are interdigitated, the met2 tracks are centred on each row and rail strips shield one row
+   from the next. Mirrored couplings now agree within 10% or 0.02 fF, and the offset is -0.06 to
+   -0.08 mV at every corner. The latch's wiring rose from 98 to 127 fF.
+
+Slow tail at the top plate after a one-sided DAC step
+   cdac_settle steps one cdac side by 256 LSB into a preamp whose other input sits at VCM, so the
+   preamp saturates. With the larger lvt pair the top plate then drifts by 0.33 LSB at ss_cold
+   between 20 ns and 95 ns after the step (extracted comparator), against 0.02 LSB with the first
+   pair, because the pair's gate charge follows the slowly recovering outputs. In conversion the
+   preamp is near balance at each decision that matters, and comparator_settle, which converts
+   half an LSB either side of the 256 and 128 LSB steps, gives 0.12 LSB or less of residue error at
+   every corner and common mode. The drift is printed (settle_msb_lsb) and holds no row.
 
 Controller and flow
 -------------------

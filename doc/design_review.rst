@@ -38,20 +38,23 @@ names the run that made it.
      - major
      - DAC time constant of 1 ns or less with 10 ohm references, preamp bandwidth of 60 MHz or
        more.
-     - cdac_settle at ss_cold: DAC time constant 0.45 ns, 0.02 LSB left 20 ns after the 256 LSB
-       step. comparator_settle at ss_cold and ss_hot (decisions 2 and 3 half an LSB either side of
+     - cdac_settle at ss_cold in the CI run: DAC time constant 0.48 ns (0.45 ns and 0.02 LSB left
+       20 ns after the step on the first schematic; the later drift of the saturated preamp is in
+       doc/design_notes.rst). comparator_settle at ss_cold and ss_hot (decisions 2 and 3 half an LSB either side of
        the 256 and 128 LSB steps, other capacitors at VCM): no wrong decision, residue error at the
        latch 0.030 and 0.035 LSB after the 256 LSB step, 0.046 and 0.055 LSB after the 128 LSB
-       step. Preamp bandwidth 96 MHz at ss_cold, 77 MHz at ss_hot. ``make transitions`` (14 levels half an LSB either side of the
-       transitions at 0, 128, 256 and 384 LSB from mid-scale, both signs): every code is the ideal
-       one at tt, ss_cold, ss_hot and ff_hot (largest error 0.004 LSB), 624 to 652 CPU seconds a
-       corner.
+       step, on the first schematic. Preamp bandwidth on the extracted preamp 71 to 81 MHz at ss_cold and
+       61 to 68 MHz at ss_hot (preamp_range). ``make transitions`` (14 levels half an LSB either side of the
+       transitions at 0, 128, 256 and 384 LSB from mid-scale, both signs), last run with the
+       extracted comparator at three input common modes: every code is the ideal one at tt,
+       ss_cold, ss_hot and ff_hot (largest error 0.008 LSB).
    * - 4
      - A latch pair sized from the plain mismatch constant has twice the offset, because the kit
        multiplies small nfet_01v8 draws.
      - major
      - Latch pair 6 x 0.15 um, offset budget counted with the kit's factor.
-     - comparator_offset, 30 fixed-seed samples at ss_cold on the schematic: sigma 2.75 mV.
+     - comparator_offset, 30 fixed-seed samples at ss_cold on the extracted comparator in the CI
+       run: sigma 2.26 mV (2.75 mV on the first schematic).
    * - 5
      - The LSB-segment node had no DC path, so the operating point was singular and the node kept a
        random charge.
@@ -79,8 +82,8 @@ names the run that made it.
      - major
      - One joint sizing of preamp and latch. The averaging-gain stretch row stays printed unmet
        with its figure.
-     - comparator_noise at ss_hot: 0.123 LSB (estimate from .noise). model at ss_hot: averaging
-       gain 1.04 dB, missed against the 1.5 dB stretch. tests/test_model.py sweeps 0.07, 0.10,
+     - comparator_noise at ss_hot in the CI run: 0.101 LSB (estimate from .noise, extracted
+       comparator). model at ss_hot: averaging gain 0.87 dB, missed against the 1.5 dB stretch. tests/test_model.py sweeps 0.07, 0.10,
        0.15 and 0.25 LSB.
    * - 9
      - The slow-ramp case of bias_startup timed from the ramp's start gave 5 to 8 us.
@@ -111,7 +114,8 @@ names the run that made it.
      - A cross-coupled PMOS load cannot meet both the offset share and the bandwidth.
      - minor
      - Diode loads with a current bleed, the bleed's mismatch counted.
-     - comparator_noise AC run with the latch load: 96 MHz at ss_cold, 77 MHz at ss_hot.
+     - preamp_range in the CI run, extracted preamp with its latch load: 71 to 81 MHz at ss_cold,
+       61 to 68 MHz at ss_hot over the top-plate common-mode range (first schematic: 96 and 77 MHz).
        comparator_offset as in 4.
    * - 14
      - A transmission gate passing 0.9 V at ss_cold is below threshold on both devices.
@@ -130,3 +134,58 @@ names the run that made it.
      - tests/test_measure.py shows a stuck and a reversed output failing the end-code figure.
        In the CI run: end codes within 0.303 LSB, quiet and settled codes within 0.001 LSB, at every
        corner.
+
+Review of the first circuit
+---------------------------
+
+The landed netlists and benches were read again, with an operating-point run of bias, preamp and
+latch at ss_cold. The cases below were not caught by the benches of the time. Figures are from the
+extracted comparator unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - An input common mode 0.15 V above VCM puts the sampled top plates near 0.76 V. At ss_cold
+       the preamp tail then enters triode while the bleed keeps its current, so the diode loads
+       starve, gain rises and the pole falls. preamp_range on the first schematic: gain 27% up and
+       bandwidth 27% down against the value at VCM.
+     - major
+     - Input pair of nfet_01v8_lvt 32 x 0.5 um, which leaves about 0.2 V under the pair at that
+       common mode (cells/preamp.spice). The tested input common-mode range is VCM +/- 0.15 V.
+     - preamp_range at every corner in the CI run: gain within 4.2%, bandwidth within 6.9%
+       (rows preamp_gain_range and preamp_bandwidth_range, 20%). comparator_settle at input common
+       mode VCM and VCM +/- 0.15 V at ss_cold, ss_hot and ff_hot. ``make transitions`` at the same
+       three common modes: the ideal code at all 14 levels in all 12 cases, largest error 0.008
+       LSB.
+   * - F2
+     - No row held DAC or preamp settling, and no convert_dc level puts a small residue right after
+       a large one, so 1 to 2 LSB of settling error after the 256 LSB step would pass every row.
+     - major
+     - Own rows on comparator_settle (no wrong decision, residue error at most 0.25 LSB after the
+       256 and 128 LSB steps, at the three common modes), cdac_settle (DAC time constant at most
+       1 ns) and sampler_track (tracking time constant at most 10 ns), at ss_cold, ss_hot and
+       ff_hot. comparator_settle runs with a 0.5 ns maximum step, which moved its residues by under
+       0.001 LSB against 0.05 ns and cut its CPU time from about 500 s to about 100 s.
+     - In the CI run: no wrong decision in the nine cases, residue error 0.009 to 0.102 LSB after
+       the 256 LSB step and 0.005 to 0.123 LSB after the 128 LSB step, DAC time constant 0.42 to
+       0.51 ns, tracking time constant 0.61 to 1.39 ns. A planted fault (bit 8's VREFP switch at one unit's width) fails the DAC
+       time-constant row.
+   * - F5
+     - comparator_noise took the latch's share from a hand formula and referred the noise to the
+       LSB through a fixed 2045 uV, so neither moved with the latch or the array.
+     - minor
+     - The latch's share comes from .noise of a latch held at its integration point, integrated
+       over the band that its measured integration time sets. The LSB at the comparator comes
+       from a transient of both cdac sides loaded by the preamp. Both are estimates, since ngspice
+       has no periodic noise analysis.
+     - comparator_noise at ss_hot in the CI run: 0.101 LSB rms (preamplifier 182 uV, latch
+       57 uV behind a gain of 8.79, integration time 126 ps, attenuation 0.802). The hand estimate
+       of the latch at its input, 0.66 mV, compares with 0.50 mV from .noise on the extracted
+       latch, whose wiring lengthens the integration.

@@ -163,8 +163,9 @@ each cell, and every port is labelled on met1 in the top cell.
 
 The pictures are drawn by `make layout-plots`. signoff/comparator.toml (kind analog) holds the
 DRC, LVS and extraction of both cells, the offset row on the extracted comparator and a layout
-fault. The mismatch-free offset of the extracted comparator, from comparator_offset with no
-mismatch, is -0.06 to -0.08 mV at the four corners (schematic -0.08 to 0.01 mV).
+fault. The mismatch-free offset of the extracted comparator, from `signoff sim signoff/tavac.toml
+comparator_offset --samples 0` at the four corners with this layout, is -0.06 to -0.08 mV
+(schematic -0.08 to 0.01 mV).
 
 ## Common mode, transitions and crossed corners
 

@@ -147,6 +147,11 @@ Lost exit code of the flow
    The flow's ``run`` target pipes openroad through ``tee``, so a failing report script still exited
    0. flow/run_flow.sh fails unless all three figure lines are printed.
 
+Crossed-corner sweep into a used folder
+   The first ``make crossed`` stopped at once, because signoff refuses an output folder that holds
+   files it did not write, and build/crossed held an earlier sweep. The target now empties that
+   folder before it runs.
+
 Tests
 -----
 

@@ -32,8 +32,19 @@ foreach corner {slow fast} {
   set hold_slack [expr {min($hold_slack, $hold)}]
 }
 
+# leakage of the cells at the fast corner, which the transistor benches do not see
+# because the controller runs in Icarus there
+report_power -corner fast -digits 9 > $::env(REPORTS_DIR)/final_power_fast.rpt
+set leakage ""
+set report [open $::env(REPORTS_DIR)/final_power_fast.rpt]
+foreach line [split [read $report] "\n"] {
+  if {[lindex $line 0] == "Total"} { set leakage [lindex $line 3] }
+}
+close $report
+
 puts "drc_violations = $drc_violations"
 puts "antenna_violations = $antenna_violations"
 puts "route_violations = [expr {$drc_violations + $antenna_violations}]"
 puts "setup_slack_ns = [format %.3f $setup_slack]"
 puts "hold_slack_ns = [format %.3f $hold_slack]"
+puts "leakage_uw = [format %.3f [expr {$leakage * 1e6}]]"

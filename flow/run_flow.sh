@@ -32,7 +32,7 @@ fi
 orfs RUN_SCRIPT="$root/flow/final_report.tcl" run > final_report.log 2>&1 || true
 grep '^corner ' final_report.log || true
 status=0
-for figure in route_violations setup_slack_ns hold_slack_ns; do
+for figure in route_violations setup_slack_ns hold_slack_ns leakage_uw; do
   grep "^$figure = -*[0-9]" final_report.log || status=1
 done
 if [ $status -ne 0 ]; then

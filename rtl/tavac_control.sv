@@ -7,7 +7,7 @@ module tavac_control (
 
   logic [1:0] release_sync;
   logic       reset;
-  logic [3:0] wake;
+  logic [2:0] wake;
   logic       running;
   logic [4:0] cycle;
   logic       start;
@@ -15,6 +15,7 @@ module tavac_control (
   logic       window;
   logic [8:0] bits;
   logic [2:0] repeats;
+  logic       fresh;
 
   // reset synchroniser
   always_ff @(posedge clk or posedge pd)
@@ -24,18 +25,18 @@ module tavac_control (
   assign reset = ~release_sync[1];
 
   // wake hold-off
-  // conversions start 15 cycles after the reset is released, so that the
-  // bias has settled before comparison 1
+  // conversions start 7 cycles after the reset is released, so comparison 1
+  // fires at least 0.62 us after PD release, after the 0.5 us bias start-up
   always_ff @(posedge clk or posedge reset)
-    if (reset)         wake <= 4'd0;
-    else if (!running) wake <= wake + 4'd1;
+    if (reset)         wake <= 3'd0;
+    else if (!running) wake <= wake + 3'd1;
 
-  assign running = wake == 4'd15;
+  assign running = wake == 3'd7;
 
   // cycle counter
   // every value from 19 up begins a new conversion, so the unused states
   // 20 to 31 fall back into the frame on the next edge
-  assign start = running ? cycle >= 5'd19 : wake == 4'd14;
+  assign start = running ? cycle >= 5'd19 : wake == 3'd6;
 
   always_ff @(posedge clk or posedge reset)
     if (reset)      cycle <= 5'd0;
@@ -95,12 +96,18 @@ module tavac_control (
   // and S never exceeds 4, so no adder is needed
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      data <= '0;
-      done <= 1'b0;
+      data  <= '0;
+      fresh <= 1'b0;
     end else begin
-      done <= running && !start && cycle == 5'd18;
+      fresh <= running && !start && cycle == 5'd18;
       if (running && !start && cycle == 5'd18)
         data <= {bits, repeats};
     end
+
+  // done rises half a cycle after data is loaded and falls half a cycle into
+  // the next conversion, so data is stable around either edge of done
+  always_ff @(negedge clk or posedge reset)
+    if (reset) done <= 1'b0;
+    else       done <= fresh;
 
 endmodule

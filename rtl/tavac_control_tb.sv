@@ -19,9 +19,10 @@ module tavac_control_tb;
 
   bit  conversion_clean = 0;
   int  cycle_index = -1;
-  int  pulses = 0;
+  int  pulses = 0, pulses_counted = 0;
   logic [11:0] held_data = '0;
-  realtime last_rise = 0, last_fall = 0;
+  bit  done_due = 0;
+  realtime last_rise = 0, last_fall = 0, data_moved = 0, done_rose = 0;
 
   task automatic fail(input string message);
     failures++;
@@ -91,6 +92,7 @@ module tavac_control_tb;
   always @(negedge clk) last_fall = $realtime;
 
   always @(posedge sample_top) begin
+    pulses_counted = pulses;
     pulses = 0;
     if (!pd) begin
       if (conversion_clean && cycle_index != 19)
@@ -128,7 +130,10 @@ module tavac_control_tb;
     if (sample_top !== (n <= 2)) fail($sformatf("sample_top in cycle %0d", n));
     if (sample !== expect_sample) fail($sformatf("sample in cycle %0d", n));
     if (comp_clk !== expect_comp_clk) fail($sformatf("comp_clk in cycle %0d", n));
-    if (done !== (n == 19)) fail($sformatf("done in cycle %0d", n));
+    if (done !== (high_half ? n == 0 && done_due : n == 19))
+      fail($sformatf("done in cycle %0d", n));
+    if (n == 19 && !high_half) done_due = 1;
+    if (n == 0 && high_half) done_due = 0;
     if ((n <= 4 || n >= 18) && (hi | lo) != 0)
       fail($sformatf("DAC not parked in cycle %0d", n));
     if (n == 19 && high_half) held_data = data;
@@ -154,8 +159,23 @@ module tavac_control_tb;
 
   always @(posedge pd) begin
     conversion_clean = 0;
+    done_due = 0;
     held_data = '0;
   end
+
+  // capture window
+  // data must be stable from half a cycle before done rises until done falls
+  always @(data) data_moved = $realtime;
+
+  always @(posedge done) begin
+    done_rose = $realtime;
+    if (!pd && $realtime - data_moved < PERIOD / 2 - 1.0)
+      fail($sformatf("data moved %.1f ns before done rose", $realtime - data_moved));
+  end
+
+  always @(negedge done)
+    if (!pd && data_moved > done_rose)
+      fail("data moved while done was high");
 
   // conversion checks
   function automatic int ideal_code(input real level);
@@ -194,8 +214,8 @@ module tavac_control_tb;
     else
       expected = 4 * ideal_code(level);
     conversions_checked++;
-    if (pulses != 14)
-      fail($sformatf("%0d comp_clk pulses in a conversion", pulses));
+    if (pulses_counted != 14)
+      fail($sformatf("%0d comp_clk pulses in a conversion", pulses_counted));
     if (data !== from_log)
       fail($sformatf("data %0d, comparisons give %0d", data, from_log));
     if (data !== expected)
@@ -218,8 +238,8 @@ module tavac_control_tb;
 
   // wake-up from power-down
   // pd is released at the given offset after a rising edge. Comparison 1 must
-  // fire at least 1.02 us later and the first done must follow in 35 to 36
-  // cycles.
+  // fire at least 0.62 us later, after the 0.5 us bias start-up, and the first
+  // done must rise 27.5 to 28.5 cycles after release.
   task automatic wake(input real phase);
     realtime released, first_compare, first_done;
     bit seen;
@@ -234,10 +254,10 @@ module tavac_control_tb;
       end
       wait_done(seen);
     join
-    first_done = $realtime - 1.0;
-    if (first_compare - released < 1020.0)
+    first_done = $realtime - 1.0 - PERIOD / 2;
+    if (first_compare - released < 620.0)
       fail($sformatf("comparison 1 at %.1f ns after release", first_compare - released));
-    if (!seen || first_done - released < 35 * PERIOD || first_done - released > 36 * PERIOD)
+    if (!seen || first_done - released < 27.5 * PERIOD || first_done - released > 28.5 * PERIOD)
       fail($sformatf("first done at %.1f ns after release", first_done - released));
     if (seen) check_result(vin);
   endtask

@@ -1,4 +1,4 @@
-sampler_track: bootstrapped sampler driving one cdac side
+bootstrapped sampler driving one cdac side
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
 
@@ -56,11 +56,13 @@ meas tran boot_overdrive_low_v find overdrive at=245n
 meas tran boot_overdrive_high_v find overdrive at=395n
 
 * largest voltage between two terminals of any sampler device
+* Each pair of gate, drain, source and bulk nodes is listed once, the boost capacitor's plates included.
+* Nothing checks that the list is complete, so extend it with every device or node added to the sampler.
+let vss = 0 * v(vdda)
 let vdda = v(vdda)
 let vin = v(vin)
 let boot = v(boot)
 let sample = v(sample)
-let bp8 = v(xdac.bp8)
 let ctop = v(xsamp.ctop)
 let cbot = v(xsamp.cbot)
 let gate = v(xsamp.gate)
@@ -68,48 +70,14 @@ let mid = v(xsamp.mid)
 let gndon = v(xsamp.gndon)
 let dison = v(xsamp.dison)
 let sampler_max_v = 0
-let across = vecmax(abs(ctop - cbot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(vdda - ctop))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(vdda - boot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(boot - ctop))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(gate - ctop))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(gate - boot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(vin - boot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(vin - cbot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(boot - cbot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(gate - cbot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(gate - vdda))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(gate - sample))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(sample - cbot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(boot - mid))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(gate - mid))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(mid - cbot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(gndon - cbot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(dison - mid))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(mid))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(cbot))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
-let across = vecmax(abs(boot - bp8))
-let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+foreach pair sample-vdda sample-vss gndon-sample gndon-vdda gndon-vss dison-sample dison-vdda dison-vss
++ ctop-cbot ctop-vdda boot-vdda boot-ctop cbot-gndon cbot-vss
++ gate-boot gate-ctop boot-vin cbot-vin boot-cbot
++ gate-sample gate-vdda gate-cbot gate-vss sample-cbot
++ boot-mid gate-mid mid-cbot dison-mid mid-vss
+  let across = vecmax(abs($pair))
+  let sampler_max_v = sampler_max_v + (across - sampler_max_v) * (across gt sampler_max_v)
+end
 let sampler_excess_v = sampler_max_v - vecmax(vdda)
 echo "sampler_max_v = $&sampler_max_v"
 echo "sampler_excess_v = $&sampler_excess_v"

@@ -13,10 +13,28 @@ class SimulationError(Exception):
 
 
 def body(path, root=ROOT):
-    """The deck without its title and its own .include lines, with $ROOT filled in."""
-    lines = Path(path).read_text().split("\n")[1:]
-    kept = [line for line in lines if not re.match(r"(?i)\s*\.(include|inc|lib)\b", line) and line.strip().lower() != ".end"]
+    """The deck without its title and its cell and model includes, with $ROOT filled in.
+
+    An include of a fixture beside the deck (a file outside cells/) is written out in place, as signoff does.
+    """
+    path = Path(path)
+    kept = []
+    for line in path.read_text().split("\n")[1:]:
+        include = re.match(r"(?i)\s*\.(include|inc|lib)\s+(\S+)", line)
+        if include:
+            target = path.parent / include[2].strip("'\"")
+            if include[1].lower() != "lib" and Path(include[2]).parent.name != "cells":
+                if not target.is_file():
+                    raise SimulationError(f"{path}: the fixture {include[2]} is missing")
+                kept.append(_lines(target))
+            continue
+        if line.strip().lower() != ".end":
+            kept.append(line)
     return "\n".join(kept).replace("$ROOT", str(root))
+
+
+def _lines(path):
+    return "\n".join(line for line in Path(path).read_text().split("\n") if line.strip().lower() != ".end")
 
 
 def top_level(root=ROOT):
@@ -24,10 +42,11 @@ def top_level(root=ROOT):
     return (root / "cells" / "tavac.spice").read_text().replace("$ROOT", str(root))
 
 
-def run(name, text, folder, params=(), minutes=30):
-    """Run header, cells and text at the corner in $SIGNOFF_HEADER; return the log. Any error raises."""
+def run(name, text, folder, params=(), minutes=30, header=None):
+    """Run header, cells and text at the corner in $SIGNOFF_HEADER, or the header given; return the log. Any error raises."""
     folder = Path(folder)
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if header is None:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     lines = [f"* {name}", header, netlist, *(f".param {key}={value}" for key, value in params), text, ".end", ""]
     deck = folder / f"{name}.sp"

@@ -1,4 +1,4 @@
-"""Behavioural model of TAVAC: split CDAC with VCM-based switching, comparator noise, kT/C and LSB averaging."""
+"""Behavioural model of TAVAC: split CDAC with VCM-based switching, comparator offset and noise, kT/C and LSB averaging."""
 
 import dataclasses
 import os
@@ -20,6 +20,11 @@ RECORD = 4096
 CYCLES = 127
 AMPLITUDE_DBFS = -1.0
 DRAWS = 20
+COLUMNS = 100
+OFFSET_SEEDS = range(101, 121)
+OFFSET_DRAW_SEED = 7
+SPAN_LSB = 460
+POINTS_PER_LSB = 8
 
 
 class ModelError(Exception):
@@ -62,25 +67,34 @@ def ideal_array(unit=19.845e-15, node_parasitic=0.0):
                  bridge=bridge, node_parasitic=node_parasitic)
 
 
-def convert(positive, negative, vin, generator=None, noise_lsb=0.0, temperature=300.0, repeats=True):
-    """DATA in quarter LSB for each differential input (volts), as the controller forms it."""
+def attenuation(positive, negative):
+    """Differential top-plate volts per volt of differential input."""
+    weights_p, termination_p, _ = positive.weights()
+    weights_n, termination_n, _ = negative.weights()
+    return (weights_p.sum() + termination_p + weights_n.sum() + termination_n) / 2
+
+
+def convert(positive, negative, vin, generator=None, noise_lsb=0.0, temperature=300.0, repeats=True, offset=0.0):
+    """DATA in quarter LSB for each differential input (volts), as the controller forms it.
+
+    offset is the comparator's own offset in volts at the top plates (the preamp's inputs): the comparator
+    decides 1 once TOPN - TOPP exceeds it.
+    """
     vin = np.asarray(vin, float)
-    weights_p, termination_p, top_p = positive.weights()
-    weights_n, termination_n, top_n = negative.weights()
-    gain_p = weights_p.sum() + termination_p
-    gain_n = weights_n.sum() + termination_n
+    weights_p, _, top_p = positive.weights()
+    weights_n, _, top_n = negative.weights()
+    gain = attenuation(positive, negative)
     # every bottom plate leaves its input for vcm, so each top moves opposite to its own input
-    difference = (gain_p + gain_n) * vin / 2
-    attenuation = (gain_p + gain_n) / 2
+    difference = gain * vin
     if generator is not None:
         kt_c = np.sqrt(BOLTZMANN * temperature / top_p + BOLTZMANN * temperature / top_n)
         difference = difference + kt_c * generator.standard_normal(vin.shape)
-    comparator_sigma = noise_lsb * LSB * attenuation
+    comparator_sigma = noise_lsb * LSB * gain
 
     def decide():
         if generator is None or comparator_sigma == 0:
-            return difference > 0
-        return difference + comparator_sigma * generator.standard_normal(vin.shape) > 0
+            return difference > offset
+        return difference + comparator_sigma * generator.standard_normal(vin.shape) > offset
 
     code = np.zeros(vin.shape, int)
     step = (VREFP - VREFN) / 2
@@ -120,17 +134,63 @@ def sndr_db(codes, cycles=CYCLES, record=RECORD):
     return 10 * np.log10(signal / rest)
 
 
-def lowest_sndr(array, noise_lsb, temperature, coefficient, farads_per_um2, repeats=True, draws=DRAWS):
-    """Lowest SNDR over fixed-seed capacitor draws, each with its own noise."""
+def column(array, seed, coefficient, farads_per_um2):
+    """Both CDAC sides of one column, drawn from its seed, and the generator that then serves its noise."""
+    generator = np.random.default_rng(seed)
+    positive = array.drawn(generator, coefficient, farads_per_um2)
+    negative = array.drawn(generator, coefficient, farads_per_um2)
+    return positive, negative, generator
+
+
+def offset_draws(mean, sigma, count, seed=OFFSET_DRAW_SEED):
+    """Comparator offsets (volts at the top plates) of count columns, Gaussian about the measured mean.
+
+    They come from their own generator, so a column's capacitors and noise do not change with the offset.
+    """
+    return mean + sigma * np.random.default_rng(seed).standard_normal(count)
+
+
+def lowest_sndr(array, noise_lsb, temperature, coefficient, farads_per_um2, repeats=True, draws=DRAWS, offsets=None):
+    """Lowest SNDR over fixed-seed capacitor draws, each with its own noise and comparator offset."""
+    offsets = np.zeros(draws) if offsets is None else np.asarray(offsets, float)
+    if offsets.size < draws:
+        raise ModelError(f"{offsets.size} comparator offsets for {draws} draws")
     vin = sine_input()
     found = []
     for seed in range(1, draws + 1):
-        generator = np.random.default_rng(seed)
-        positive = array.drawn(generator, coefficient, farads_per_um2)
-        negative = array.drawn(generator, coefficient, farads_per_um2)
-        codes = convert(positive, negative, vin, generator, noise_lsb, temperature, repeats)
+        positive, negative, generator = column(array, seed, coefficient, farads_per_um2)
+        codes = convert(positive, negative, vin, generator, noise_lsb, temperature, repeats, offsets[seed - 1])
         found.append(sndr_db(codes / STEPS_PER_LSB))
     return min(found)
+
+
+def static_line(positive, negative, offset=0.0, span_lsb=SPAN_LSB, points_per_lsb=POINTS_PER_LSB):
+    """Offset (LSB at the converter input) and gain error (% of full scale) of one column's noiseless transfer.
+
+    A least-squares line is fitted to the centre of each output code (code + 1/2 - 512, in LSB) against the
+    input in LSB, on an even grid of points_per_lsb inputs in every LSB from -span_lsb to +span_lsb. The ideal
+    quantiser gives slope 1 and intercept 0 on that grid. The line reads slope * (input + offset), so the
+    offset is the intercept over the slope and a positive offset gives high codes. The gain error is the
+    slope less one.
+    """
+    count = 2 * span_lsb * points_per_lsb
+    inputs = -span_lsb + (np.arange(count) + 0.5) / points_per_lsb
+    codes = convert(positive, negative, inputs * LSB, offset=offset) / STEPS_PER_LSB
+    slope, intercept = np.polyfit(inputs, codes + 0.5 - CODES / 2, 1)
+    return intercept / slope, 100 * (slope - 1)
+
+
+def column_spread(array, coefficient, farads_per_um2, offsets):
+    """Offset (LSB) and gain error (%) of each column, one column for each comparator offset given."""
+    lines = [static_line(*column(array, seed, coefficient, farads_per_um2)[:2], offset)
+             for seed, offset in enumerate(offsets, 1)]
+    offset_lsb, gain_pct = (np.array(values) for values in zip(*lines))
+    return offset_lsb, gain_pct
+
+
+def largest(values):
+    """The largest magnitude among values."""
+    return float(np.max(np.abs(values)))
 
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -210,6 +270,40 @@ def comparator_noise(folder):
     return deck.value(log, "noise_lsb")
 
 
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch switched on and the seed set, as signoff writes a sample run."""
+    header, switches = re.subn(r"(?im)^(\.param\s+MC_MM_SWITCH\s*=\s*)\d+[ \t]*$", r"\g<1>1", header)
+    header, seeds = re.subn(r"(?im)^(\.option\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}", header)
+    if switches != 1 or seeds != 1:
+        raise ModelError(f"the header sets MC_MM_SWITCH {switches} times and the seed {seeds} times, not once each")
+    return header
+
+
+def offset_figure(log):
+    """The offset in mV that one comparator_offset log prints last."""
+    found = re.findall(r"(?im)^\s*offset_mv\s*=(.*)$", log)
+    if not found:
+        raise ModelError("the offset log prints no offset_mv")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ModelError(f"offset_mv reads {found[-1].strip()!r}, not a number") from None
+    if not np.isfinite(value):
+        raise ModelError(f"offset_mv reads {value}")
+    return value
+
+
+def comparator_offsets(folder, seeds=OFFSET_SEEDS):
+    """Offsets in mV of the comparator at this corner, one comparator_offset run with mismatch for each seed."""
+    text = deck.body(deck.ROOT / "benches" / "comparator_offset.sp")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    found = []
+    for seed in seeds:
+        log = deck.run(f"comparator_offset_seed{seed}", text, folder, header=mismatch_header(header, seed))
+        found.append(offset_figure(log))
+    return np.array(found)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -219,15 +313,32 @@ def main():
         farads_per_um2, shrink_um, coefficient = kit_capacitor(header, "model")
         array = read_array(netlist, farads_per_um2, shrink_um)
         noise = comparator_noise(folder)
-        averaged = lowest_sndr(array, noise, temperature, coefficient, farads_per_um2)
-        single = lowest_sndr(array, noise, temperature, coefficient, farads_per_um2, repeats=False)
+        offsets_mv = comparator_offsets(folder)
+        mean_mv, sigma_mv = offsets_mv.mean(), offsets_mv.std(ddof=1)
+        offsets = offset_draws(mean_mv * 1e-3, sigma_mv * 1e-3, COLUMNS)
+        averaged = lowest_sndr(array, noise, temperature, coefficient, farads_per_um2, offsets=offsets)
+        single = lowest_sndr(array, noise, temperature, coefficient, farads_per_um2, repeats=False, offsets=offsets)
+        offset_free = lowest_sndr(array, noise, temperature, coefficient, farads_per_um2)
+        offset_lsb, gain_pct = column_spread(array, coefficient, farads_per_um2, offsets)
     except (KeyError, ValueError, ModelError, deck.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    lsb_mv = 1e3 * LSB * attenuation(array, array)
     print(f"noise_lsb = {noise:.4g}")
+    print(f"offset_mean_mv = {mean_mv:.4g}")
+    print(f"offset_sigma_mv = {sigma_mv:.4g}")
+    print(f"offset_runs = {offsets_mv.size}")
+    # the comparator's offset in converter LSB, through the nominal top-plate attenuation
+    print(f"offset_sigma_lsb = {sigma_mv / lsb_mv:.4g}")
     print(f"sndr_db = {averaged:.4g}")
     print(f"single_decision_sndr_db = {single:.4g}")
     print(f"averaging_gain_db = {averaged - single:.4g}")
+    print(f"offset_free_sndr_db = {offset_free:.4g}")
+    print(f"columns = {offset_lsb.size}")
+    print(f"column_offset_sigma_lsb = {offset_lsb.std(ddof=1):.4g}")
+    print(f"column_offset_max_lsb = {largest(offset_lsb):.4g}")
+    print(f"column_gain_sigma_pct = {gain_pct.std(ddof=1):.4g}")
+    print(f"column_gain_max_pct = {largest(gain_pct):.4g}")
     return 0
 
 

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -94,3 +95,94 @@ def test_averaging_gain_grows_with_comparator_noise():
     assert gains[0] < gains[-1]
     assert gains[0] < 1.0
     assert gains[-1] > 1.2
+
+
+def mean_code_shift(offset, array):
+    volts = (np.arange(-3200, 3200) + 0.5) / 8 * LSB
+    return (model.convert(array, array, volts, offset=offset) - model.convert(array, array, volts)).mean() / 4
+
+
+def test_comparator_offset_shifts_the_code_by_its_input_referred_value():
+    array = dataclasses.replace(model.ideal_array(), top_parasitic=250e-15)
+    top_lsb = LSB * model.attenuation(array, array)
+    assert 0.6 < model.attenuation(array, array) < 0.75
+    assert mean_code_shift(1.5 * top_lsb, array) == pytest.approx(-1.5, abs=0.05)
+    assert mean_code_shift(-1.5 * top_lsb, array) == pytest.approx(1.5, abs=0.05)
+    assert mean_code_shift(0.3 * top_lsb, array) == pytest.approx(-0.3, abs=0.05)
+
+
+def test_static_line_of_an_ideal_column():
+    array = model.ideal_array()
+    offset_lsb, gain_pct = model.static_line(array, array)
+    assert offset_lsb == pytest.approx(0, abs=1e-3)
+    assert gain_pct == pytest.approx(0, abs=1e-3)
+
+
+def test_static_line_with_known_offset_and_gain_error(monkeypatch):
+    array = model.ideal_array()
+    # references 1% apart wider make every DAC step 1% larger, so codes come out 1% small
+    monkeypatch.setattr(model, "VREFP", model.VREFP + 0.006)
+    monkeypatch.setattr(model, "VREFN", model.VREFN - 0.006)
+    offset_lsb, gain_pct = model.static_line(array, array, offset=2.5 * LSB)
+    assert offset_lsb == pytest.approx(-2.5, abs=0.02)
+    assert gain_pct == pytest.approx(100 * (1 / 1.01 - 1), abs=0.005)
+    offset_lsb, _ = model.static_line(array, array, offset=-2.5 * LSB)
+    assert offset_lsb == pytest.approx(2.5, abs=0.02)
+
+
+def test_column_spread_finds_the_worst_column_in_either_order():
+    array = model.ideal_array()
+    for offsets in ([1.0 * LSB, -3.0 * LSB], [-3.0 * LSB, 1.0 * LSB], [3.0 * LSB, -1.0 * LSB]):
+        offset_lsb, gain_pct = model.column_spread(array, 0.0, 2e-15, offsets)
+        assert offset_lsb == pytest.approx(-np.array(offsets) / LSB, abs=0.02)
+        assert model.largest(offset_lsb) == pytest.approx(3.0, abs=0.02)
+        assert model.largest(gain_pct) == pytest.approx(0, abs=1e-3)
+    assert model.largest([0.2, -0.7, 0.5]) == pytest.approx(0.7)
+    assert model.largest([-0.2, 0.7, -0.5]) == pytest.approx(0.7)
+
+
+def test_column_spread_of_drawn_capacitors():
+    array = model.ideal_array()
+    offset_lsb, gain_pct = model.column_spread(array, 0.0047, 2e-15, np.zeros(8))
+    assert offset_lsb.shape == gain_pct.shape == (8,)
+    assert 0 < np.abs(gain_pct).max() < 1
+    assert np.abs(offset_lsb).max() < 0.5
+
+
+def test_offset_draws_follow_mean_and_sigma():
+    offsets = model.offset_draws(0.4e-3, 2.0e-3, 4000)
+    assert offsets.mean() == pytest.approx(0.4e-3, abs=0.1e-3)
+    assert offsets.std() == pytest.approx(2.0e-3, rel=0.05)
+    assert np.array_equal(offsets, model.offset_draws(0.4e-3, 2.0e-3, 4000))
+
+
+def test_sndr_draws_need_an_offset_each():
+    with pytest.raises(ModelError, match="offsets"):
+        model.lowest_sndr(model.ideal_array(), 0.1, 300.0, 0.0047, 2e-15, draws=3, offsets=[0.0, 0.0])
+
+
+def test_offset_figure_of_a_log():
+    log = (CASES / "comparator_offset.log").read_text()
+    assert model.offset_figure(log) == pytest.approx(-3.68177)
+
+
+def test_a_missing_or_garbled_offset_fails():
+    log = (CASES / "comparator_offset.log").read_text()
+    line = next(line for line in log.split("\n") if line.startswith("offset_mv"))
+    with pytest.raises(ModelError, match="no offset_mv"):
+        model.offset_figure(log.replace(line, ""))
+    for garbled in ("offset_mv = failed", "offset_mv = ", "offset_mv = nan", "offset_mv = 0.8 mV"):
+        with pytest.raises(ModelError, match="offset_mv"):
+            model.offset_figure(log.replace(line, garbled))
+
+
+def test_mismatch_header_switches_mismatch_on_and_sets_the_seed():
+    header = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 27\n"
+    changed = model.mismatch_header(header, 107)
+    assert ".param MC_MM_SWITCH=1\n" in changed
+    assert ".param MC_PR_SWITCH=0\n" in changed
+    assert ".option seed=107 reltol=1e-4\n" in changed
+    with pytest.raises(ModelError):
+        model.mismatch_header(header.replace(".option seed=1 ", ".option "), 107)
+    with pytest.raises(ModelError):
+        model.mismatch_header(header.replace(".param MC_MM_SWITCH=0\n", ""), 107)

@@ -1,4 +1,4 @@
-cdac_settle: 256 LSB and 1 LSB steps of one cdac side into the preamp
+one cdac side settling after 256 LSB and 1 LSB steps into the preamp
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
 .include ../cells/preamp.spice

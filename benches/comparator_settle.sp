@@ -1,4 +1,4 @@
-comparator_settle: decisions 2 and 3 half an LSB from the 256 and 128 LSB steps, both cdac sides, preamp and latch
+comparator settling, decisions 2 and 3 half an LSB from the 256 and 128 LSB steps, both cdac sides, preamp and latch
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
 .include ../cells/preamp.spice

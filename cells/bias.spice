@@ -9,6 +9,8 @@ xpdi_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xmn1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * four units over the resistor: 11 uA at tt, 8.3 uA at ss_cold, 15.6 uA at ff_hot
 xmn2 PG NBIAS RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 4x1 lvt mirror, one to one: l=1 keeps the two branches equal despite channel-length modulation, and lvt
+* leaves the nfet stack and the resistor enough headroom at 1.62 V
 xmp1 NBIAS PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.69x14 high_po, 6.9 kohm at tt

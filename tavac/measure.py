@@ -163,6 +163,7 @@ def figures(bench, trace, vdd):
         if release.size != 1:
             raise MeasureError(f"PD falls {release.size} times, not once")
         return {"wake_us": wake_us(release[0], times, codes),
+                "first_error_lsb": abs(codes[0] - codes[-1]) / STEPS_PER_LSB,
                 "settled_error_lsb": abs(codes[-1] - ideal_code(volts[-1])) / STEPS_PER_LSB}
     raise MeasureError(f"no figures are defined for bench {bench}")
 

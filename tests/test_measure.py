@@ -9,7 +9,7 @@ PERIOD = 50e-9
 
 
 def synthetic_trace(inputs, codes, start=1e-6, step=1e-9):
-    """A trace like the whole-circuit decks write: per conversion, sample_top falls at cycle 3 and done is high in cycle 19."""
+    """A trace like the whole-circuit decks write: per conversion, sample_top falls at cycle 3, data loads at cycle 19 and done is high from its middle for one cycle."""
     time = np.arange(0, start + 20 * PERIOD * len(codes) + 200e-9, step)
     columns = {name: np.zeros_like(time) for name in ["done", "xdut.sample_top", "vinp", "vinn", "pd"]}
     columns.update({f"data{bit}": np.zeros_like(time) for bit in range(12)})
@@ -23,7 +23,7 @@ def synthetic_trace(inputs, codes, start=1e-6, step=1e-9):
         columns["vinp"][held] = 0.9 + volts / 2
         columns["vinn"][held] = 0.9 - volts / 2
         loaded = time >= begin + 19 * PERIOD
-        columns["done"][loaded & (time < begin + 20 * PERIOD)] = VDD
+        columns["done"][(time >= begin + 19.5 * PERIOD) & (time < begin + 20.5 * PERIOD)] = VDD
         for bit in range(12):
             columns[f"data{bit}"][loaded] = VDD * (code >> bit & 1)
     return {"time": time, **columns}
@@ -123,9 +123,17 @@ def test_wakeup_figures_from_a_trace():
     trace = synthetic_trace([LSB / 2] * 3, [1000, 2049, 2048])
     found = measure.figures("wakeup", trace, VDD)
     release = 0.5e-6
-    first_good = 1e-6 + 20 * PERIOD + 19 * PERIOD
+    first_good = 1e-6 + 20 * PERIOD + 19.5 * PERIOD
     assert found["wake_us"] == pytest.approx((first_good - release) * 1e6, abs=0.005)
     assert found["settled_error_lsb"] < 1
+    assert found["first_error_lsb"] == pytest.approx((2048 - 1000) / 4)
+
+
+def test_first_conversion_error_in_either_direction():
+    below = measure.figures("wakeup", synthetic_trace([LSB / 2] * 3, [2040, 2049, 2048]), VDD)
+    above = measure.figures("wakeup", synthetic_trace([LSB / 2] * 3, [2060, 2049, 2048]), VDD)
+    assert below["first_error_lsb"] == pytest.approx(2.0)
+    assert above["first_error_lsb"] == pytest.approx(3.0)
 
 
 def test_ripple_needs_nine_conversions():

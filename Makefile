@@ -1,9 +1,13 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl logic flow test signoff transitions crossed layout layout-plots clean
+.PHONY: all packages rtl logic flow test signoff transitions crossed layout layout-plots plots clean
 
 all: rtl
+
+# the pinned Python packages that the tests, the model, the layout and the plots import
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 rtl: $(BUILD)/rtl/tavac_control.vvp
 
@@ -17,12 +21,14 @@ logic:
 flow:
 	@sh flow/run_flow.sh
 
-test: rtl
+test: packages rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
-	signoff run signoff/tavac.toml
-	signoff run signoff/comparator.toml
+# every configuration in signoff/, each run whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: packages rtl layout
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # whole circuit half an LSB either side of the major transitions, 11 to 28 CPU minutes a run
 # the corners run side by side and the input common-mode shifts one after another, so four cores are used
@@ -48,12 +54,18 @@ crossed: rtl layout
 # comparator layouts for build/gds, and their pictures for doc/plots with KLayout's Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout:
+layout: packages
 	$(PYTHON) layout/comparator.py
 
 layout-plots: layout
 	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/preamp.gds doc/plots/preamp_layout.png
 	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/latch.gds doc/plots/latch_layout.png
+
+# datasheet plots from the last signoff run of signoff/tavac.toml
+RUN ?= $(BUILD)/signoff/tavac
+
+plots: packages
+	$(PYTHON) -m tavac.plots $(RUN) doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -46,8 +46,20 @@ Bootstrap edges
    to -0.3 V. Two skewed inverters now order the edges (ground switch on fast and off slowly, the
    discharge the other way round), xprotect is 3 um wide, and its gate hold is weaker. Their
    weakly driven outputs then kicked 0.15 to 0.4 V past the rails on the SAMPLE edge, which 4 x 4 um
-   MIM loads reduce. A miss remains: in sampler_track the largest voltage across a sampler device is
-   VDDA + 0.10 to 0.11 V at every corner, for under a nanosecond at the SAMPLE edges.
+   MIM loads reduce. In sampler_track the largest voltage across a sampler device was then still
+   VDDA + 0.10 to 0.12 V at every corner, for under a nanosecond at the SAMPLE edges.
+
+Bootstrap edges, every terminal pair
+   sampler_track now takes the largest voltage over every pair of terminals (gate, drain, source and
+   bulk) of every sampler device. With it, the nfets on BOOT showed VIN + VDDA (up to 3.2 V) from
+   gate or drain to a bulk on VSS, and the SAMPLE edges kicked inner nodes up to 0.11 V past the
+   rails. The kicks came from the turn-off charge of the 2 um slow-edge devices and of the 3 x 0.3 um
+   xprotect, and from the boost capacitor's current through a narrow ground switch. The four nfets on
+   BOOT now sit in an isolated p-well on CBOT inside a deep n-well on CTOP, the slow edges use
+   0.42 x 1 um devices on 6 x 6 um loads, xprotect is 1.5 x 0.15 um, xtop and the GATE pull-up are
+   smaller, and the ground switch is 2.4 um. The largest device voltage is now VDDA + 0.04 to
+   0.07 V, and up to 0.07 V of that is the overshoot of SAMPLE itself from its kit buffer. The kit
+   documents no rating of its 1.8 V devices under $PDK_ROOT that allows the rest, so this stays open.
 
 Input shorted to VCM after tracking
    The VCM switches closed within 0.3 ns of SAMPLE falling while BOOT took up to 15 ns to fall, so the
@@ -60,6 +72,17 @@ Plain nfet as a VCM switch
    A 1 um nfet_01v8 passing 0.9 V has 3 Mohm at ss_cold, against 71 kohm for nfet_01v8_lvt and
    25 kohm for pfet_01v8_lvt (cells/tables/cdac_switch_ron.txt). The VCM and top-plate switches are
    lvt transmission gates.
+
+Reference and VCM switches closed together
+   Each reference switch closed within one gate of HI or LO while its VCM switch opened three gates
+   later, so every bit decision briefly tied a bottom plate to both VCM and a reference, and the
+   return to VCM did the same the other way round. Every column draws this charge at the same
+   moment. The decode is now interlocked: the VCM gate is a NOR that also waits for both reference
+   gates to be off, and each reference gate waits for CMONB high, which only follows CMON low.
+   cdac_charge at tt (schematic cdac, extracted comparator): charge per conversion from 0.811 to
+   0.560 pC on VREFP and from 0.911 to 0.526 pC returned to VREFN. The later reference edge raises
+   the DAC time constant at ss_cold from 0.48 to 0.63 ns, against the 1 ns row. Every decode pull-up
+   that is off in power-down is hvt, so the power-down current moves by about 3 nA.
 
 Inner-node measures
    ``.meas`` on ``v(a,b)`` of inner nodes failed with "no such vector" once ``.save`` limited the

@@ -182,3 +182,14 @@ Deck-reader test that matched its own folder
    The first test of the deck reader checked that the word "title" was gone from the deck body, and
    failed because pytest's temporary folder, named after the test, holds that word and is written
    into the body through $ROOT. The test now looks for the whole title line.
+
+Comparator pulses counted after the next frame began
+   Once DONE moved to the falling edge, the logic bench found DONE at the first rising edge of the
+   next conversion, after the rise of SAMPLE_TOP had already cleared its count of COMP_CLK pulses,
+   and reported 0 pulses for every conversion. The count is now kept at the rise of SAMPLE_TOP
+   and checked from there.
+
+INL on a coarse ramp
+   The first INL plot used a ramp of 16 points per LSB, so every transition level was rounded to
+   1/16 LSB and several capacitor draws tied for the largest INL; the chosen draw then depended on
+   the order of the draws. The ramp now has 64 points per LSB.

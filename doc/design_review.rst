@@ -177,6 +177,29 @@ extracted comparator unless the row says otherwise.
        the 256 LSB step and 0.005 to 0.123 LSB after the 128 LSB step, DAC time constant 0.42 to
        0.51 ns, tracking time constant 0.61 to 1.39 ns. A planted fault (bit 8's VREFP switch at one unit's width) fails the DAC
        time-constant row.
+   * - F3
+     - DATA loaded on the edge that raised DONE, so a receiver clocked by DONE raced the data, and PD
+       cleared DATA without saying so.
+     - minor
+     - DONE is a register on the falling edge: it rises half a cycle after DATA is loaded and falls
+       half a cycle into the next conversion. PD still clears DATA, because PD is the macro's only
+       reset and a register kept through PD would power up unknown. The datasheet states it.
+     - The logic bench checks on every conversion that DATA is stable from half a cycle before DONE
+       rises until DONE falls, and the frame checker that DONE is high exactly from the middle of
+       cycle 19 to the middle of cycle 0. logic_bench: 0 failures over more than 1100 conversions in the CI run.
+   * - F4
+     - The reference switch of a bit closed one gate after its decision while the VCM switch opened
+       three gates later, and the VCM switch closed again before the reference switch opened, so
+       each move tied a bottom plate to VCM and a reference for a few gate delays, drawn by every
+       column at the same moment.
+     - minor
+     - An interlocked decode in every bit (cells/cdac.spice): the VCM gate is a NOR of HI, LO,
+       SAMPLE_LATE and both reference gates, and each reference gate waits for CMONB high, which
+       only follows CMON low. The order then holds whatever the gate delays.
+     - cdac_charge at tt over one conversion of alternating decisions: 0.811 pC from VREFP and
+       0.911 pC returned to VREFN before, 0.560 and 0.526 pC after (CI run). The own row
+       reference_charge (0.7 pC) holds it. The DAC time constant at ss_cold rose from 0.48 to
+       0.63 ns (row 1 ns), and the settle rows hold at the three common modes.
    * - F5
      - comparator_noise took the latch's share from a hand formula and referred the noise to the
        LSB through a fixed 2045 uV, so neither moved with the latch or the array.
@@ -189,3 +212,60 @@ extracted comparator unless the row says otherwise.
        57 uV behind a gain of 8.79, integration time 126 ps, attenuation 0.802). The hand estimate
        of the latch at its input, 0.66 mV, compares with 0.50 mV from .noise on the extracted
        latch, whose wiring lengthens the integration.
+   * - F6
+     - wakeup measured the power-down current of VDDA alone.
+     - minor
+     - wakeup measures the current drawn from VDDA, VDDD, VREFP, VREFN and VCM in the last
+       microsecond of power-down, prints each pin's share and their sum as pd_current_ua (a pin
+       that returns current counts by its magnitude). The controller runs in Icarus there, so the
+       leakage of its standard cells is taken from the flow's Liberty power report (leakage_uw).
+     - wakeup in the CI run: 0.71 uA at ff_hot (VDDA 0.324, VDDD 0.386, the references and
+       VCM under 0.001 uA), 0.19 to 0.23 uA at the other corners. The VDDD share is the kit
+       buffers. The controller's cells leak 5.3 uW at the fast Liberty corner (100 C, 1.95 V),
+       which no simulated row counts, since the specification counts analog blocks only.
+   * - F7
+     - The wake-up row had the thinnest margin, 1.776 us against 2 us (11%), because the hold-off
+       waited 15 cycles for a bias that starts in under 0.05 us.
+     - minor
+     - Hold-off of 7 cycles, so comparison 1 fires at least 0.62 us after PD release. An own row
+       (bias_startup_holdoff) holds bias start-up to 0.5 us at every corner, tighter than the
+       locked 1 us, and an own row (wakeup_first_code) holds the first code after release within
+       2 LSB of the settled code.
+     - wakeup in the CI run: 1.401 us at every corner (30% margin), first code equal to the
+       settled code. bias_startup 0.025 to 0.047 us. The logic bench checks that comparison 1 fires
+       at least 0.62 us after release and that the first DONE rises 27.5 to 28.5 cycles after it,
+       and a copy with a hold-off one cycle shorter fails it. Every row's margin at its worst
+       corner is in the datasheet, and only reference_charge, a guard row set between the two
+       decodes, sits at 20%.
+   * - F8
+     - The sampler put VDDA + 0.10 to 0.12 V across a device at the SAMPLE edges, and the nfets on
+       BOOT saw VIN + VDDA from gate or drain to their bulk on VSS.
+     - minor
+     - Isolated p-well on CBOT for the four nfets on BOOT, slow-edge devices of 0.42 x 1 um on
+       larger loads, a smaller xprotect, xtop and GATE pull-up, and a wider ground switch
+       (cells/sampler.spice). sampler_track prints the largest voltage over every terminal pair of
+       every sampler device.
+     - sampler_track in the CI run: largest device voltage 1.690 V at ss_cold (1.62 V), 1.661 V
+       at ss_hot and 2.022 V at ff_hot (1.98 V), that is VDDA + 0.04 to 0.07 V, against VDDA +
+       0.10 to 0.12 V before. Up to 0.07 V is SAMPLE's own overshoot from its kit buffer. The rest
+       stays open in signoff/pending, as the kit documents no rating that allows it.
+   * - F9
+     - On a fresh machine ``make test`` needed pytest and NumPy already installed, which only
+       .ci/run provided.
+     - minor
+     - requirements.txt pins every Python package that the project imports, and ``make test``,
+       ``make signoff``, ``make layout`` and ``make plots`` install them first. .ci/run calls
+       ``make test`` and ``make signoff``.
+     - The clean-clone CI run on ce48dd3 starts from an empty HOME and installs them this way.
+   * - F10
+     - Several sized devices had no reason beside them (the sampler's xinput and xprotect, the latch
+       pairs, the bias mirror), the four whole-circuit decks repeated the same 30 lines of
+       supplies, clock, PD, loads and saved vectors, some deck titles held a colon, and the README
+       gave the conversion timing as prose.
+     - minor
+     - Reasons beside every sized device of the sampler, the latch and the bias. One fixture,
+       benches/whole_circuit.inc, holds the supplies, references, clock, PD, the macro, its loads
+       and the saved vectors, and each deck keeps only its title, input, supply return, analysis
+       and measures (tavac/deck.py writes the fixture out in place for the agreement bench, as
+       signoff does). Deck titles without colons. A cycle table in the README and the datasheet.
+     - The four decks run in the CI run on ce48dd3 with the fixture: convert_dc, supply_ripple and wakeup at four corners and agreement at tt, with the codes and figures of the datasheet.

@@ -83,7 +83,7 @@ def spectrum(corner, path):
     return sndr, seed
 
 
-def static_codes(positive, negative, points_per_lsb=16):
+def static_codes(positive, negative, points_per_lsb=64):
     """Noiseless 10-bit codes of a fine ramp over the full scale, and the ramp in LSB."""
     inputs = -CODES / 2 + (np.arange(CODES * points_per_lsb) + 0.5) / points_per_lsb
     data = model.convert(positive, negative, inputs * LSB)
@@ -158,7 +158,7 @@ def offset_histogram(run, path):
     axes.hist(offsets, bins=np.arange(-8, 8.5, 1.0), edgecolor="black")
     axes.set_xlabel("offset (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"extracted comparator at ss_cold, {offsets.size} fixed-seed mismatch samples: "
+    axes.set_title(f"extracted comparator at ss_cold, {offsets.size} fixed-seed mismatch samples\n"
                    f"mean {offsets.mean():.2f} mV, sigma {offsets.std(ddof=1):.2f} mV", fontsize=9)
     axes.grid(alpha=0.3)
     save(figure, path)

@@ -1,0 +1,702 @@
+TAVAC datasheet
+===============
+
+TAVAC is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 1.8 V devices, made for the
+column readout of an X-ray flat-panel chip, with one converter for each photodiode column. The
+input is sampled on the bottom plates of a split capacitor DAC through bootstrapped switches, and
+the conversion uses VCM-based switching. After the ten bit decisions the comparator repeats its
+last comparison four times, and the ones among the repeats are added to the code, so DATA carries
+two fractional bits and the comparator's noise is averaged instead of being paid for in comparator
+power. There is no trim, and every figure below is untrimmed.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+               sampler P -- BOOTP --+
+    VINP ------------------------> cdac P -- TOPP --+
+                                                    +--> preamp --> latch -- COMP --> tavac_control --> DATA[11:0]
+    VINN ------------------------> cdac N -- TOPN --+       ^          ^                               --> DONE
+               sampler N -- BOOTN --+                     NBIAS    COMP_CLK   <-- CLK, PD
+    VREFP VREFN VCM --> both cdacs              bias <-- PD     SAMPLE, SAMPLE_TOP, HI[8:0], LO[8:0] <--+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Circuit
+   * - sampler
+     - Bootstrapped switch on each side. BOOT follows VIN + VDDA while SAMPLE is high and drives
+       one NMOS input switch for each unit capacitor.
+   * - cdac
+     - Split array on cap_mim_m3_1 (unit 3 x 3 um): bits 8 to 4 of 16u to 1u on the top plate,
+       bits 3 to 0 of 8u to 1u and a 1u termination behind a bridge capacitor, 32u (0.64 pF) a
+       side. Each bottom plate has an input switch and VREFP, VCM and VREFN switches, decoded
+       locally from HI and LO so that a reference switch closes only after the VCM switch has
+       opened, and the other way round.
+   * - preamp
+     - NMOS pair (nfet_01v8_lvt) with pfet_01v8_lvt diode loads and a current bleed, 24 uA at tt
+       (17 to 35 uA over the corners) from NBIAS. Gain 7.9 to 9.9.
+   * - latch
+     - StrongARM latch with output inverters and an SR latch that holds the decision while the
+       latch resets.
+   * - bias
+     - Beta multiplier with a res_high_po resistor and a start-up branch. PD switches every gate
+       off.
+   * - tavac_control
+     - Synthesisable SystemVerilog: cycle counter, successive approximation, repeat counter,
+       output register and the power-down sequence.
+
+The comparator (preamplifier and latch) is drawn, and every simulated figure below that involves
+it comes from its extracted netlist, with the other blocks on their schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 26 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VINP, VINN
+     - in
+     - 0.3 to 1.5 V
+     - differential input, 2.4 Vpp full scale
+   * - VREFP, VREFN, VCM
+     - in
+     - 1.5, 0.3 and 0.9 V
+     - references and common mode
+   * - CLK
+     - in
+     - VDDD levels, 20 MHz
+     - conversion clock, 20 cycles a conversion
+   * - PD
+     - in
+     - VDDD levels
+     - high for power-down, which also resets the controller; must be high while the supplies ramp
+   * - DATA[11:0]
+     - out
+     - VDDD levels
+     - code in quarter LSB, offset binary
+   * - DONE
+     - out
+     - VDDD levels
+     - high for one cycle when DATA is new
+   * - VDDA, VDDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply, logic supply and ground
+
+One LSB is 2.34 mV (2.4 V over 1024 codes). DATA = 4 x (code with bit 0 cleared) + S, where S
+(0 to 4) counts the ones among the four repeats of comparison 10. With a noiseless comparator S is
+0 or 4 and DATA is four times the 10-bit code.
+
+Conversion timing
+-----------------
+
+A conversion takes 20 cycles of CLK, numbered from the rising edge that starts each. Comparisons
+fire in the low half of a cycle, when COMP_CLK is high, and the DAC and the preamplifier settle in
+the high half.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cycle
+     - Action
+   * - 0 to 2
+     - SAMPLE and SAMPLE_TOP high: the top plates and the LSB-segment nodes sit at VCM, and the
+       bottom plates track the input (150 ns)
+   * - 3
+     - SAMPLE_TOP falls at the rising edge, which is the sampling instant. SAMPLE falls at the
+       falling edge, and every bottom plate goes to VCM.
+   * - 4 to 13
+     - comparisons 1 to 10, each registered at the next rising edge, which also moves the DAC
+   * - 14 to 17
+     - comparisons 11 to 14 repeat comparison 10 at the same DAC level
+   * - 18
+     - the last repeat is registered, and the bottom plates return to VCM
+   * - 19
+     - DATA is loaded at the rising edge, and DONE rises at the falling edge
+   * - 0 (next)
+     - DONE falls at the falling edge
+
+Output capture
+~~~~~~~~~~~~~~
+
+DATA and DONE never change on the same edge. DATA changes only at the rising edge that starts
+cycle 19, and DONE is a register clocked on the falling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Parameter
+     - Cycles
+     - At 20 MHz
+   * - DATA stable before DONE rises
+     - 0.5
+     - 25 ns
+   * - DONE high
+     - 1
+     - 50 ns
+   * - DATA stable after DONE falls
+     - 18.5
+     - 925 ns
+
+A receiver can therefore capture DATA on either edge of DONE, or on the rising edge of CLK at which
+DONE is high (the edge that ends cycle 19). The logic bench checks the window on every conversion.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+While PD is high the controller is held in reset, SAMPLE, SAMPLE_TOP, COMP_CLK, HI, LO, DATA and
+DONE are low, every bottom plate sits at VCM, and the bias and preamplifier draw no current. PD is
+the only reset of the macro, so it also clears DATA: codes must be read out before PD is asserted.
+A PD edge while DONE is high cuts DONE short.
+
+PD is released to the controller through two flip-flops. A wake counter then holds sampling off
+for 7 cycles, so comparison 1 fires at least 0.62 us after PD release, after the bias has started
+(bias start-up is held to 0.5 us by its own row). The first DONE rises 27.5 to 28.5 cycles
+(1.38 to 1.43 us) after PD release, depending on where the release falls in the clock cycle.
+
+Operating conditions
+--------------------
+
+The characteristics below hold over these conditions, which are the ones tested. The references
+and VCM are the testbench's ideal sources behind 10 ohm, and they do not move with the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - VDDA, VDDD (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - Temperature (C)
+     - -20
+     - 27
+     - 85
+   * - VREFP, VREFN, VCM (V), through 10 ohm
+     -
+     - 1.5, 0.3, 0.9
+     -
+   * - Input common mode (V)
+     - 0.75
+     - 0.9
+     - 1.05
+   * - Input on either pin (V)
+     - 0.3
+     -
+     - 1.5
+   * - Input source resistance (ohm)
+     -
+     - 100
+     -
+   * - CLK (MHz), 50% duty, 0.5 ns edges
+     -
+     - 20
+     -
+
+The corners are tt (typical, 27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V, high R and C), ss_hot
+(slow, 85 C, 1.62 V, high R and C) and ff_hot (fast, 85 C, 1.98 V, low R and C). Seven crossed
+corners (fast at -20 C, fast at 85 C and 1.62 V, slow at -20 C and 1.98 V, slow with low R and C,
+fast with high R and C, and the two skewed processes at -20 C) are run on the block benches by
+``make crossed``.
+
+Electrical characteristics
+--------------------------
+
+Figures are from one run of .ci/run on a clean clone of commit ce48dd3 (signoff 1.6c, SIGNOFF PASS
+on signoff/comparator.toml and signoff/tavac.toml, 53 minutes 50 seconds of wall time on 8 cores),
+except where a row names a make target. "Extracted" means the comparator's extracted netlist with
+the other blocks on their schematics, "schematic" a block bench with no drawn block, and "model"
+the behavioural model, whose parameters come from block simulations that the same run makes at
+the same corner. Min and max are over the four corners, and typ is tt. Comparator noise is an
+estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent
+in transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 9 9 9 10 9 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+   * - Resolution
+     -
+     - 10
+     -
+     -
+     - bits
+     - DATA in quarter LSB
+   * - DC line error, eight levels over 90% of full scale
+     - 0.570
+     - 0.571
+     - 0.571
+     - 2
+     - LSB
+     - convert_dc, extracted
+   * - End codes against ideal
+     - 0.299
+     - 0.300
+     - 0.302
+     - 4
+     - LSB
+     - convert_dc, extracted
+   * - SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats
+     - 60.03 (ff_hot)
+     - 60.23
+     - 60.41
+     - 58 (60 stretch)
+     - dB
+     - model
+   * - SNDR with a single LSB decision
+     - 59.22
+     - 59.46
+     - 59.68
+     -
+     - dB
+     - model
+   * - Averaging gain of the four repeats
+     - 0.74
+     - 0.77
+     - 0.87
+     - 1.5 (stretch, missed)
+     - dB
+     - model
+   * - DNL, INL of the worst capacitor draw
+     -
+     - 0.36, 0.45
+     -
+     -
+     - LSB
+     - model at ff_hot, ``make plots``
+   * - Comparator offset sigma, 30 mismatch samples at ss_cold
+     -
+     - 2.26
+     -
+     - 4
+     - mV
+     - comparator_offset, extracted
+   * - Comparator offset sigma, 20 mismatch runs at each corner
+     - 2.55
+     - 2.58
+     - 2.81
+     -
+     - mV
+     - model's own runs, extracted
+   * - Comparator noise, input-referred
+     - 0.085
+     - 0.091
+     - 0.108
+     - 0.35 (ss_hot, 0.101)
+     - LSB rms
+     - comparator_noise deck, extracted, estimate from .noise (the row at ss_hot, the other corners through the model bench)
+   * - Supply ripple, 50 mVpp square at 4.1 MHz, mid-scale code movement over eight conversions
+     - 0
+     - 0
+     - 0
+     - 2
+     - LSB
+     - supply_ripple, extracted
+   * - PD release to the first conversion within 2 LSB
+     - 1.401
+     - 1.401
+     - 1.401
+     - 2
+     - us
+     - wakeup, extracted
+   * - First code after PD release against the settled code
+     - 0
+     - 0
+     - 0
+     - 2
+     - LSB
+     - wakeup, extracted
+   * - Bias start-up, PD release or a 10 us supply ramp, to 5%
+     - 0.025
+     - 0.032
+     - 0.047
+     - 1 (0.5 own)
+     - us
+     - bias_startup, schematic
+   * - Power, VDDA and the references, 1 MS/s
+     - 0.066
+     - 0.099
+     - 0.159
+     - 0.5 (tt)
+     - mW
+     - convert_dc, extracted
+   * - Power-down current, sum over VDDA, VDDD, VREFP, VREFN and VCM
+     - 0.19
+     - 0.23
+     - 0.71
+     - 2 (ff_hot)
+     - uA
+     - wakeup, extracted
+   * - Model against transistors, eight DC codes
+     -
+     - 0
+     -
+     - 1
+     - LSB
+     - agreement, model and extracted
+   * - DAC time constant after the 256 LSB step
+     - 0.38
+     -
+     - 0.63
+     - 1 (own)
+     - ns
+     - cdac_settle, extracted, three corners
+   * - Tracking time constant after a full-scale input step
+     - 0.61
+     -
+     - 1.39
+     - 10 (own)
+     - ns
+     - sampler_track, schematic, three corners
+   * - Residue error 25 ns after the 256 and 128 LSB steps, input CM 0.75 to 1.05 V
+     - 0.005
+     -
+     - 0.122
+     - 0.25 (own)
+     - LSB
+     - comparator_settle, extracted, three corners
+   * - Preamplifier gain at top-plate CM 0.9 V
+     - 7.88
+     - 9.79
+     - 9.95
+     -
+     -
+     - preamp_range, extracted
+   * - Preamplifier 3 dB bandwidth, lowest over top-plate CM 0.76 to 1.04 V
+     - 61
+     - 71
+     - 87
+     -
+     - MHz
+     - preamp_range, extracted
+   * - Largest voltage across a sampler device
+     - 1.66
+     -
+     - 2.02
+     - VDDA
+     - V
+     - sampler_track, schematic, three corners (VDDA + 0.04 to 0.07 V)
+   * - Charge per conversion from VREFP, and returned to VREFN
+     -
+     - 0.560, 0.526
+     -
+     - 0.7 (own, VREFP)
+     - pC
+     - cdac_charge, extracted, tt
+
+The ideal quantisation of a noiseless conversion gives the 0.57 LSB line error: the eight DC
+levels sit at fractions of an LSB, and with silent devices the four repeats always agree. The
+residue figures add each pair of inputs half an LSB either side of a step, so they also carry the
+comparator's own mismatch-free offset. cdac_settle, sampler_track and comparator_settle run at
+ss_cold, ss_hot and ff_hot only, where settling is slowest or fastest.
+
+Margins
+~~~~~~~
+
+Every locked row and every own row of signoff/tavac.toml, at its worst corner. The margin of a row
+with an upper limit is (limit - figure) / limit. Rows whose limit is zero (wrong decisions, logic
+failures, routing violations) have no ratio and are met at zero. SNDR is a ratio already: 2.03 dB
+above 58 dB means that the noise and distortion may grow by 60% before the row fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 14 14 20
+
+   * - Row
+     - Worst figure
+     - Limit
+     - Margin
+     - Corner
+   * - wakeup
+     - 1.401 us
+     - 2 us
+     - 30%
+     - every corner
+   * - dac_time_constant (own)
+     - 0.632 ns
+     - 1 ns
+     - 37%
+     - ss_cold
+   * - comparator_offset
+     - 2.26 mV
+     - 4 mV
+     - 44%
+     - ss_cold
+   * - residue_128 (own)
+     - 0.122 LSB
+     - 0.25 LSB
+     - 51%
+     - ff_hot, input CM 0.75 V
+   * - residue_256 (own)
+     - 0.100 LSB
+     - 0.25 LSB
+     - 60%
+     - ff_hot, input CM 0.75 V
+   * - powerdown_current
+     - 0.71 uA
+     - 2 uA
+     - 64%
+     - ff_hot
+   * - preamp_bandwidth_range (own)
+     - 6.9%
+     - 20%
+     - 66%
+     - ss_cold
+   * - comparator_noise
+     - 0.101 LSB
+     - 0.35 LSB
+     - 71%
+     - ss_hot
+   * - dc_transfer
+     - 0.571 LSB
+     - 2 LSB
+     - 71%
+     - tt
+   * - preamp_gain_range (own)
+     - 4.2%
+     - 20%
+     - 79%
+     - ss_cold
+   * - power
+     - 0.099 mW
+     - 0.5 mW
+     - 80%
+     - tt
+   * - tracking_time_constant (own)
+     - 1.39 ns
+     - 10 ns
+     - 86%
+     - ss_cold
+   * - bias_startup_holdoff (own), bias_startup
+     - 0.047 us
+     - 0.5 us, 1 us
+     - 91%, 95%
+     - ss_cold
+   * - dc_end_codes (own)
+     - 0.302 LSB
+     - 4 LSB
+     - 92%
+     - ss_hot
+   * - supply_ripple, model_agreement, wakeup_first_code, ripple_quiet_code, wakeup_settled_code
+     - 0 to 0.001 LSB
+     - 1 to 4 LSB
+     - 100%
+     - every corner
+   * - reference_charge (own)
+     - 0.560 pC
+     - 0.7 pC
+     - 20%
+     - tt
+   * - sndr
+     - 60.03 dB
+     - 58 dB
+     - 2.03 dB
+     - ff_hot
+   * - flow_setup, flow_hold
+     - 12.118 ns, 0.095 ns
+     - 0 ns
+     - slack
+     - slow, fast Liberty corners
+
+reference_charge is a guard on the break-before-make decode: its bound lies between the
+interlocked decode (0.560 pC) and the decode that made before it broke (0.811 pC), so its margin,
+20.0%, is set by that gap.
+
+
+Column spread
+-------------
+
+Each converter of a panel draws its own capacitors and its own comparator offset, and the
+difference between columns shows in the image as fixed-pattern stripes. The model treats each of
+100 fixed-seed capacitor draws as one column and gives it an offset drawn from the comparator
+offsets that the model's own mismatch runs measure at the corner (20 fixed seeds, extracted
+comparator). For each column a least-squares line is fitted to the noiseless transfer from -460 to
++460 LSB. The offset is the line's input offset in LSB at the converter input, and the gain error
+is its slope less one, in percent of full scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Over 100 columns (model)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Offset sigma (LSB)
+     - 0.97
+     - 1.06
+     - 1.01
+     - 0.97
+   * - Largest offset (LSB)
+     - 3.07
+     - 3.33
+     - 3.16
+     - 3.07
+   * - Gain error sigma (% of full scale)
+     - 0.012
+     - 0.012
+     - 0.012
+     - 0.013
+   * - Largest gain error (% of full scale)
+     - 0.065
+     - 0.061
+     - 0.059
+     - 0.069
+   * - Comparator offset mean, sigma (mV), 20 runs
+     - -0.65, 2.58
+     - -0.68, 2.81
+     - -0.63, 2.67
+     - -0.70, 2.55
+
+The offset's effect on SNDR is small: the lowest SNDR of the 20 draws is 0.05 to 0.11 dB higher
+without it.
+
+Column offset is almost all comparator offset, about 1 LSB rms, and is left for the panel's dark-frame
+correction, since TAVAC has no trim. The gain spread from the capacitors is two orders of magnitude
+below one LSB at full scale.
+
+Power
+-----
+
+Power at tt, 27 C, 1.8 V and 1 MS/s, averaged over seven conversions of convert_dc (extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Supply
+     - uW
+   * - VDDA: preamplifier (24.4 uA, from bias_startup at tt)
+     - 44
+   * - VDDA: bias, latch, samplers, DAC decode and their switching
+     - 54
+   * - VREFP and VREFN
+     - 0.61
+   * - VCM
+     - 0.02
+   * - Total, as the power row counts it
+     - 98.9
+   * - VDDD: the kit buffers between the controller and the analog blocks
+     - 4.5
+
+The specification counts analog blocks only. The controller runs in Icarus in every whole-circuit
+bench, so its own power is not simulated. The flow's Liberty power report gives its cells'
+leakage at the fast corner (ff, 100 C, 1.95 V) as 5.3 uW, 2.7 uA from VDDD, which neither the power
+row nor the power-down row counts.
+
+Power-down current, extracted, in uA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Pin
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - VDDA
+     - 0.002
+     - 0.0005
+     - 0.006
+     - 0.324
+   * - VDDD (kit buffers)
+     - 0.226
+     - 0.185
+     - 0.194
+     - 0.386
+   * - VREFP, VREFN, VCM
+     - under 0.0001
+     - under 0.0001
+     - under 0.0001
+     - 0.0002
+   * - Sum (pd_current_ua)
+     - 0.229
+     - 0.186
+     - 0.200
+     - 0.710
+
+Curves
+------
+
+.. figure:: plots/spectrum.png
+
+   Output spectrum of the model at its worst corner, lowest of the 20 capacitor draws.
+
+.. figure:: plots/inl_dnl.png
+
+   DNL and INL of the model's capacitor draw with the largest INL at the same corner, from the
+   transition levels of a noiseless ramp of 64 points per LSB.
+
+.. figure:: plots/sndr_noise.png
+
+   Model SNDR against comparator noise, with and without the four repeats, lowest of five
+   capacitor draws. The vertical line is the design's noise at its noisiest corner.
+
+.. figure:: plots/offset_histogram.png
+
+   Offsets of the extracted comparator in signoff's 30 fixed-seed mismatch samples at ss_cold.
+
+.. figure:: plots/wakeup.png
+
+   Wake-up of the whole circuit on transistors at tt: PD release at 2 us, the bias node, the
+   sampling phases and DONE, with the code of each conversion in LSB.
+
+.. figure:: plots/preamp_layout.png
+
+   Preamplifier layout.
+
+.. figure:: plots/latch_layout.png
+
+   Latch layout.
+
+The plots are drawn by ``make plots`` (tavac/plots.py) from the signoff run named above, and the
+layout pictures by ``make layout-plots``.
+
+Limits and open points
+----------------------
+
+- The averaging-gain stretch row is missed (0.74 to 0.87 dB against 1.5 dB). The comparator noise,
+  0.085 to 0.108 LSB rms, lies below the noise at which four repeats pay off. In the sweep of
+  ``make plots`` at ff_hot the repeats gain 1.52 dB at 0.25 LSB, where the SNDR with the repeats
+  is 59.27 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
+  met. No resizing of the comparator for it has been tried.
+- The largest voltage across a sampler device is VDDA + 0.04 to 0.07 V for under a nanosecond at
+  the SAMPLE edges, and up to 0.07 V of it is the overshoot of SAMPLE itself from its kit buffer.
+  The kit documents no rating of its 1.8 V devices under $PDK_ROOT that allows it.
+- Only the comparator is drawn. The sampler, the cdac and the bias are schematics with junction
+  areas and estimated wire loads. The sampler's four nfets on BOOT need an isolated p-well on CBOT
+  inside a deep n-well on CTOP, which its schematic assumes.
+- The input common-mode range VCM +/- 0.15 V is tested by the settling rows and ``make
+  transitions`` at levels up to 384.5 LSB from mid-scale. A full-scale conversion at a shifted
+  common mode was not run.
+- The references and VCM are ideal sources behind 10 ohm in every bench. The charge that the
+  arrays draw is given above for the reference buffers that the panel must provide.
+- There is no trim: the column offset of about 1 LSB rms is left to the panel's offset correction.
+- PD clears DATA, so codes must be read before PD is asserted.
+- The controller's power and leakage are not simulated on transistors. Its Liberty leakage at the
+  fast corner is given under Power.
+- A separate operating-point check of the whole macro (cells/tavac.spice) was not run.

@@ -31,14 +31,26 @@ whole-circuit bench, and which goes through the stock OpenROAD flow on sky130hd.
 | CLK | in | 20 MHz | conversion clock, 20 cycles a conversion |
 | PD | in | high = power-down | power-down and controller reset, high while the supply ramps |
 | DATA[11:0] | out | | code in quarter LSB, offset binary |
-| DONE | out | | high for one cycle when DATA is new |
+| DONE | out | | high for one cycle, from the middle of cycle 19, when DATA is new |
 | VDDA, VDDD, VSS | supply | 1.62 to 1.98 V | analog supply, logic supply and ground |
 
 One LSB is 2.34 mV (2.4 V over 1024 codes), and DATA counts quarter LSB. A conversion takes 20 clock
-cycles. The input is tracked in cycles 0 to 2 and sampled when SAMPLE_TOP falls at the start of
-cycle 3. Comparisons 1 to 10 decide the ten bits in cycles 4 to 13, comparisons 11 to 14 repeat the
-tenth at the same DAC level, and DATA = 4 x (code with bit 0 cleared) + (ones among the repeats) is
-loaded with DONE in cycle 19. After PD falls the first DONE comes 35 or 36 cycles later.
+cycles, numbered from the rising edge that starts each.
+
+| Cycle | Action |
+|---|---|
+| 0 to 2 | SAMPLE and SAMPLE_TOP high, the input is tracked on the bottom plates |
+| 3 | SAMPLE_TOP falls at the rising edge (the sampling instant), SAMPLE at the falling edge |
+| 4 to 13 | comparisons 1 to 10 in the low half, each registered at the next rising edge, which moves the DAC |
+| 14 to 17 | comparisons 11 to 14 repeat comparison 10 at the same DAC level |
+| 18 | the last repeat is registered and the bottom plates return to VCM |
+| 19 | DATA = 4 x (code with bit 0 cleared) + (ones among the repeats) is loaded at the rising edge, DONE rises at the falling edge |
+| 0 of the next | DONE falls at the falling edge |
+
+DATA is stable from half a cycle before DONE rises until 19 cycles after DONE falls, so a receiver
+can capture it on either edge of DONE or on the rising CLK edge at which DONE is high. PD clears
+DATA and DONE, because PD is the macro's only reset: codes must be read out before PD is asserted.
+After PD falls, the first DONE rises 27.5 to 28.5 cycles later.
 
 The input common mode may lie anywhere from 0.75 to 1.05 V (VCM +/- 0.15 V), which is the range that
 the settling rows and `make transitions` test. Because the bottom plates sample the input and then
@@ -50,9 +62,11 @@ common mode was not run.
 
 ## Results
 
-Figures are from one `bash .ci/run` on a clean clone of commit 8a21098 (signoff 1.6c, SIGNOFF PASS
-for signoff/comparator.toml and signoff/tavac.toml, 43 minutes 13 seconds of wall time and 254 CPU
-minutes on 8 cores). "Extracted" means the comparator's extracted netlist with the other blocks
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the timing, the operating conditions,
+the characteristics over the four corners, power, column spread, curves and open points. Its
+figures, and those below, are from one `bash .ci/run` on a clean clone of commit ce48dd3 (signoff
+1.6c, SIGNOFF PASS for signoff/comparator.toml and signoff/tavac.toml, 53 minutes 50 seconds of
+wall time on 8 cores). "Extracted" means the comparator's extracted netlist with the other blocks
 on their schematics; every bench of signoff/tavac.toml runs that way, although signoff's own table
 calls such a run "schematic" because most of its cells are. Model figures come from the behavioural
 model, which takes its parameters from block simulations at the same corner. The comparator noise
@@ -61,85 +75,55 @@ is an estimate from .noise, since ngspice has no periodic noise analysis.
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | dc_transfer_tt: eight DC levels, error from the end-point line | 2 LSB | 0.571 LSB | tt | extracted |
-| dc_transfer: the same at every corner | 2 LSB | 0.579 LSB (0.571 to 0.579) | ss_hot | extracted |
-| power: VDDA and the charge from the references, 1 MS/s | 0.5 mW | 0.098 mW | tt | extracted |
+| dc_transfer: the same at every corner | 2 LSB | 0.571 LSB (0.570 to 0.571) | tt | extracted |
+| power: VDDA and the charge from the references, 1 MS/s | 0.5 mW | 0.099 mW | tt | extracted |
 | comparator_offset_extracted (signoff/comparator.toml): sigma of 30 fixed-seed samples | 4 mV | 2.26 mV | ss_cold | extracted |
 | comparator_offset: the same row in signoff/tavac.toml | 4 mV | 2.26 mV | ss_cold | extracted |
 | comparator_noise: input-referred, estimated from .noise | 0.35 LSB rms | 0.101 LSB rms | ss_hot | extracted |
 | supply_ripple: mid-scale code movement, 50 mVpp at 4.1 MHz | 2 LSB | 0 LSB at every corner | all | extracted |
-| wakeup: PD release to the first conversion within 2 LSB | 2 us | 1.776 us at every corner | all | extracted |
-| powerdown_current: VDDA with PD high | 2 uA | 0.41 uA | ff_hot | extracted |
+| wakeup: PD release to the first conversion within 2 LSB | 2 us | 1.401 us at every corner | all | extracted |
+| powerdown_current: sum over VDDA, VDDD, VREFP, VREFN and VCM with PD high | 2 uA | 0.71 uA | ff_hot | extracted |
 | bias_startup: PD release or slow supply ramp, to 5% | 1 us | 0.047 us (0.025 to 0.047) | ss_cold | schematic |
-| sndr: lowest of 20 capacitor draws, -1 dBFS, four repeats | 58 dB | 60.13 dB (60.13 to 60.52) | ff_hot | model |
-| sndr_stretch | 60 dB | 60.13 dB, met | ff_hot | model |
-| averaging_gain: four repeats over a single decision | 1.5 dB (stretch) | 0.75 dB (0.75 to 0.87), missed | tt | model |
+| sndr: lowest of 20 capacitor draws, -1 dBFS, four repeats, comparator offset | 58 dB | 60.03 dB (60.03 to 60.41) | ff_hot | model |
+| sndr_stretch | 60 dB | 60.03 dB, met | ff_hot | model |
+| averaging_gain: four repeats over a single decision | 1.5 dB (stretch) | 0.74 dB (0.74 to 0.87), missed | ss_cold | model |
 | model_agreement: model against transistors, eight DC codes | 1 LSB | 0 LSB (all eight codes equal) | tt | model and extracted |
 | logic_bench: self-checking bench around a model of the analog side | 0 failures | 0 | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 bits | 0 | | RTL in Icarus |
 | flow_routing: sky130hd stock flow | 0 violations | 0 | | routed layout |
-| flow_setup: worst of the slow and fast Liberty corners, 5% derate | 0 ns | 12.121 ns | slow | routed layout |
-| flow_hold: as above | 0 ns | 0.132 ns | fast | routed layout |
-| dc_end_codes (own row): end codes against their ideal codes | 4 LSB | 0.303 LSB | ss_hot | extracted |
+| flow_setup: worst of the slow and fast Liberty corners, 5% derate | 0 ns | 12.118 ns | slow | routed layout |
+| flow_hold: as above | 0 ns | 0.095 ns | fast | routed layout |
+| dc_end_codes (own row): end codes against their ideal codes | 4 LSB | 0.302 LSB | ss_hot | extracted |
 | ripple_quiet_code (own row): quiet mid-scale code against ideal | 4 LSB | 0.001 LSB | all | extracted |
+| wakeup_first_code (own row): first code after PD release against the settled code | 2 LSB | 0 LSB | all | extracted |
 | wakeup_settled_code (own row): settled mid-scale code against ideal | 4 LSB | 0.001 LSB | all | extracted |
+| bias_startup_holdoff (own row): bias start-up within the 7-cycle hold-off | 0.5 us | 0.047 us | ss_cold | schematic |
 | settle_decisions (own row): wrong decisions half an LSB from the 256 and 128 LSB steps, input common mode VCM and VCM +/- 0.15 V | 0 | 0 in all nine cases | ss_cold, ss_hot, ff_hot | extracted |
 | settle_easy_decisions (own row): wrong decisions on the large residues around those steps | 0 | 0 in all nine cases | ss_cold, ss_hot, ff_hot | extracted |
-| residue_256 (own row): residue error at the latch after the 256 LSB step, referred to the input | 0.25 LSB | 0.102 LSB (0.009 to 0.102) | ff_hot, VCM - 0.15 V | extracted |
-| residue_128 (own row): the same after the 128 LSB step | 0.25 LSB | 0.123 LSB (0.005 to 0.123) | ff_hot, VCM - 0.15 V | extracted |
+| residue_256 (own row): residue error at the latch after the 256 LSB step, referred to the input | 0.25 LSB | 0.100 LSB (0.007 to 0.100) | ff_hot, VCM - 0.15 V | extracted |
+| residue_128 (own row): the same after the 128 LSB step | 0.25 LSB | 0.122 LSB (0.005 to 0.122) | ff_hot, VCM - 0.15 V | extracted |
 | preamp_gain_range (own row): gain at top-plate common mode 0.76 and 1.04 V against 0.9 V | 20% | 4.2% (0.3 to 4.2) | ss_cold | extracted |
 | preamp_bandwidth_range (own row): 3 dB bandwidth, the same way | 20% | 6.9% (2.8 to 6.9) | ss_cold | extracted |
-| dac_time_constant (own row): one cdac side after the 256 LSB step | 1 ns | 0.51 ns (0.42 to 0.51) | ss_hot | extracted |
+| dac_time_constant (own row): one cdac side after the 256 LSB step | 1 ns | 0.63 ns (0.38 to 0.63) | ss_cold | extracted |
 | tracking_time_constant (own row): MSB capacitors after a full-scale input step | 10 ns | 1.39 ns (0.61 to 1.39) | ss_cold | schematic |
+| reference_charge (own row): charge from VREFP over one conversion | 0.7 pC | 0.560 pC | tt | extracted |
 
-The line error of 0.57 LSB is almost all the quantisation of a noiseless conversion: ngspice's
-devices are silent in transient, so the four repeats all agree and the eight levels, which sit at
-fractions of an LSB, each land on a whole code. The residue figures add each pair of inputs half
-an LSB either side of a step, so they also carry the comparator's own mismatch-free offset. The
-comparator noise, 0.09 to 0.11 LSB, is below the 0.15 to 0.25 LSB where four repeats pay off,
-which is why the averaging-gain stretch row is missed. Three planted faults in signoff/tavac.toml
-(the logic's data load on the last repeat, a one-unit bridge capacitor and bit 8's VREFP switch at
-one unit's width) and the layout fault in signoff/comparator.toml (a latch cross-coupled gate wired
-to the wrong side) are each caught.
+The thinnest margin of a locked row is the wake-up time, 30%; the datasheet lists every row's
+margin. Four planted faults are each caught: in signoff/tavac.toml the logic's data load on the
+last repeat, a one-unit bridge capacitor and bit 8's VREFP switch at one unit's width, and in
+signoff/comparator.toml a latch cross-coupled gate wired to the wrong side.
 
-Per corner, from the same run:
-
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| convert_dc line_error_lsb | 0.571 | 0.571 | 0.579 | 0.571 |
-| convert_dc end_error_lsb | 0.300 | 0.301 | 0.303 | 0.298 |
-| convert_dc power_mw | 0.098 | 0.066 | 0.079 | 0.157 |
-| wakeup pd_current_ua | 0.002 | 0.0003 | 0.006 | 0.406 |
-| bias_startup settle_us | 0.032 | 0.047 | 0.044 | 0.025 |
-| preamp_range gain at 0.76 / 0.9 / 1.04 V | 10.16 / 9.79 / 9.53 | 8.21 / 7.88 / 7.61 | 9.07 / 8.79 / 8.56 | 9.96 / 9.95 / 9.92 |
-| preamp_range bandwidth at 0.76 / 0.9 / 1.04 V, MHz | 71 / 75 / 79 | 71 / 76 / 81 | 61 / 65 / 68 | 87 / 89 / 92 |
-| model sndr_db | 60.33 | 60.52 | 60.45 | 60.13 |
-| model single_decision_sndr_db | 59.58 | 59.73 | 59.58 | 59.27 |
-| model noise_lsb (comparator, estimate from .noise) | 0.091 | 0.085 | 0.101 | 0.108 |
-
-comparator_noise at ss_hot takes each part from its own analysis at the corner: the preamplifier's
-share from .noise of the preamplifier loaded by the latch (182 uV rms at the comparator input,
-gain 8.79), the latch's share from .noise of a latch held at its integration point with the clock
-high, integrated over 1/(2T) for its measured integration time T of 126 ps (57 uV rms behind the
-preamplifier), and the size of one LSB at the comparator from a transient of both cdac sides
-loaded by the preamplifier (attenuation 0.802, so 1880 uV).
-
-CPU seconds of each ngspice run, from the run's own `rusage time` (one thread, eight runs side by
-side on 8 cores):
+Analysis seconds of each whole-circuit ngspice run in the CI run, from its own `rusage time`
+(one thread a run, runs side by side on 8 cores):
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| convert_dc (9.3 us, whole circuit) | 1029 | 1081 | 932 | 999 |
-| supply_ripple (10.3 us, whole circuit) | 1213 | 1231 | 1101 | 1191 |
-| wakeup (5.95 us, whole circuit) | 554 | 566 | 526 | 567 |
-| agreement (convert_dc inside the command) | 983 | | | |
-| comparator_settle, input common mode VCM - 0.15 / VCM / VCM + 0.15 V | | 97 / 99 / 114 | 126 / 119 / 116 | 119 / 115 / 110 |
-| cdac_settle | | 37 | 38 | 30 |
-| sampler_track | | 52 | 51 | 58 |
+| convert_dc (8.9 us) | 1224 | 1251 | 1184 | 1258 |
+| supply_ripple (9.9 us) | 1357 | 1334 | 1362 | 1301 |
+| wakeup (5.7 us) | 538 | 532 | 461 | 502 |
 
-These whole-circuit figures are about twice those of the previous run on this kind of machine (463
-s for convert_dc at tt), and most of that is the machine and its load rather than the design:
-convert_dc at tt of the design before the comparator was drawn took 778 s against 838 s for this
-one, run side by side with three runs on the machine.
+agreement at tt took 841 s and cdac_charge at tt 447 s. The model bench makes 20 comparator_offset
+runs and one comparator_noise run at each corner, about 6 minutes of one core.
 
 ## Comparator layout
 
@@ -185,26 +169,31 @@ corners met that row's limit there too:
 | Figure | Row limit | ff_cold | ff_hot, 1.62 V | ss_cold, 1.98 V | ss_cold, low R and C | ff_hot, high R and C | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup settle_us | 1 us | 0.024 | 0.031 | 0.029 | 0.042 | 0.029 | 0.042 | 0.042 |
-| sampler_track track_tau_ns | 10 ns | 0.54 | 0.85 | 0.80 | 1.09 | 0.75 | 1.32 | 1.08 |
-| cdac_settle dac_tau_ns | 1 ns | 0.41 | 0.40 | 0.60 | 0.47 | 0.44 | 0.41 | 0.44 |
+| sampler_track track_tau_ns | 10 ns | 0.54 | 0.85 | 0.80 | 1.09 | 0.75 | 1.33 | 1.08 |
+| sampler_track sampler_excess_v | none | 0.048 | 0.038 | 0.052 | 0.070 | 0.043 | 0.053 | 0.050 |
+| cdac_settle dac_tau_ns | 1 ns | 0.38 | 0.45 | 0.59 | 0.62 | 0.40 | 0.53 | 0.53 |
 | comparator_noise noise_lsb (estimate from .noise) | 0.35 LSB | 0.082 | 0.109 | 0.082 | 0.088 | 0.102 | 0.083 | 0.082 |
-| comparator_settle residue_256_lsb | 0.25 LSB | 0.028 | 0.031 | 0.011 | 0.048 | 0.020 | 0.054 | 0.027 |
-| comparator_settle residue_128_lsb | 0.25 LSB | 0.045 | 0.054 | 0.029 | 0.075 | 0.031 | 0.035 | 0.043 |
+| comparator_settle residue_256_lsb | 0.25 LSB | 0.028 | 0.033 | 0.010 | 0.050 | 0.020 | 0.060 | 0.027 |
+| comparator_settle residue_128_lsb | 0.25 LSB | 0.043 | 0.054 | 0.029 | 0.075 | 0.029 | 0.038 | 0.044 |
 | comparator_settle decisions_wrong | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-cdac_settle's drift 20 ns after a one-sided 256 LSB step (settle_msb_lsb, no row) reaches 0.62 LSB
+These are from the last `make crossed`, run with the break-before-make decode and the resized
+sampler of ce48dd3.
+cdac_settle's drift 20 ns after a one-sided 256 LSB step (settle_msb_lsb, no row) reaches 0.63 LSB
 at ss_cold_low_rc and 0.60 LSB at sf_cold. It comes from the saturated preamplifier's gate charge
 and does not reach the decisions (doc/design_notes.rst). The latch's decision time in
 comparator_settle is longest at ss_cold_low_rc, 3.8 ns of the 25 ns half cycle.
 
 ## Open points
 
-- The datasheet and its plots are not written yet (signoff/pending).
-- The averaging-gain stretch row is missed (0.75 to 0.87 dB against 1.5 dB), because the offset
-  sizing leaves the comparator quieter than the noise at which four repeats pay off. No resizing
-  for it has been tried, so no attempt is recorded.
-- In sampler_track the largest voltage across a sampler device is VDDA + 0.10 to 0.12 V, for under a
-  nanosecond at the SAMPLE edges, against the plan's rule of no more than VDDA.
+- The averaging-gain stretch row is missed (0.74 to 0.87 dB against 1.5 dB), because the offset
+  sizing leaves the comparator quieter than the noise at which four repeats pay off. At the noise
+  where they would gain 1.5 dB the SNDR with the repeats falls below the 60 dB stretch row. No
+  resizing for it has been tried, so no attempt is recorded.
+- The largest voltage across a sampler device is VDDA + 0.04 to 0.07 V, for under a nanosecond at
+  the SAMPLE edges, against the plan's rule of no more than VDDA. Up to 0.07 V of it is SAMPLE's
+  own overshoot from its kit buffer.
+- The controller's leakage (5.3 uW at the fast Liberty corner) is not simulated on transistors.
 - A separate op check of cells/tavac.spice was not run.
 
 ## Using it
@@ -215,20 +204,22 @@ the faults, and prints a verdict as its last line. Only SIGNOFF PASS is signed o
 means that everything that failed is listed in signoff/pending, which holds every row, cell and
 fault of the specification that is not met or not built yet.
 
-Two commands do everything on a fresh machine with the kit and tools in place:
+Two commands do everything on a fresh machine with the kit and tools in place. Each first installs
+the pinned Python packages of requirements.txt.
 
-    make signoff    # build the controller and the comparator layout, then signoff run on both configurations
-    make test       # pytest of the measurements, the model and the SNDR code
+    make signoff    # build the controller and the comparator layout, then signoff run on every configuration in signoff/
+    make test       # pytest of the measurements, the model, the plots and the deck reader
 
-.ci/run installs what the project uses, builds from source, draws the comparator, runs `make test`,
-prints signoff/pending and runs `signoff run` on each configuration in signoff/. `make layout`
-writes the comparator's GDS, `make layout-plots` redraws its pictures, `make transitions` converts
-the whole circuit half an LSB either side of the major transitions at three input common modes and
-four corners, and `make crossed` runs the block benches at seven crossed corners.
+.ci/run installs the apt packages it needs, checks that the tools are present, and runs `make test`
+and `make signoff`, printing signoff/pending between them. `make layout` writes the comparator's
+GDS, `make layout-plots` redraws its pictures, `make plots` draws the datasheet's plots from the last
+`signoff run` (RUN=folder for another), `make transitions` converts the whole circuit half an LSB
+either side of the major transitions at three input common modes and four corners, and
+`make crossed` runs the block benches at seven crossed corners.
 
 Tools used where they lie on the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Magic,
-netgen and KLayout, the sky130A kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME, Python 3
-with NumPy, pytest and gdstk (installed by .ci/run).
+netgen and KLayout, the sky130A kit in $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME, and
+Python 3 with NumPy, pytest, gdstk and Matplotlib (pinned in requirements.txt).
 
 ## Layout of the project
 
@@ -236,10 +227,10 @@ with NumPy, pytest and gdstk (installed by .ci/run).
 |---|---|
 | cells/ | one subcircuit a file: sampler, cdac, preamp, latch, bias, and the top level tavac; cells/tables/ holds the sizing decks and their results |
 | rtl/ | tavac_control.sv, its self-checking bench and its reset test |
-| benches/ | ngspice decks, one for each row and for the review's settling checks; crossed/ holds the configuration of the crossed corners |
+| benches/ | ngspice decks, one for each row and for the review's settling checks; whole_circuit.inc is the fixture of the four whole-circuit decks; crossed/ holds the configuration of the crossed corners |
 | layout/ | the gdstk script of the comparator and the script that draws its pictures |
-| tavac/ | Python: bench measurements, the behavioural model, model against transistors |
+| tavac/ | Python: bench measurements, the behavioural model, model against transistors, the datasheet plots |
 | flow/ | the OpenROAD flow script, configuration and constraints |
 | signoff/ | tavac.toml, comparator.toml, the copied limits, the pending list |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted test bugs) |
-| doc/ | design review, design notes, plots/ (layout pictures) |
+| doc/ | datasheet, design review, design notes, plots/ (datasheet curves and layout pictures, drawn by `make plots` and `make layout-plots`) |

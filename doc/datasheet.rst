@@ -690,9 +690,11 @@ Limits and open points
 - Only the comparator is drawn. The sampler, the cdac and the bias are schematics with junction
   areas and estimated wire loads. The sampler's four nfets on BOOT need an isolated p-well on CBOT
   inside a deep n-well on CTOP, which its schematic assumes.
-- The input common-mode range VCM +/- 0.15 V is tested by the settling rows and ``make
-  transitions`` at levels up to 384.5 LSB from mid-scale. A full-scale conversion at a shifted
-  common mode was not run.
+- The input common-mode range VCM +/- 0.15 V is tested by the settling rows at the three common
+  modes. The whole circuit half an LSB either side of the major transitions gave the ideal code in
+  six cases on this design (tt, ss_hot and ff_hot at VCM, ss_cold at VCM and VCM - 0.15 V, ff_hot
+  at VCM - 0.15 V); VCM + 0.15 V was not run on it, and a full-scale conversion at a shifted common
+  mode was not run.
 - The references and VCM are ideal sources behind 10 ohm in every bench. The charge that the
   arrays draw is given above for the reference buffers that the panel must provide.
 - There is no trim: the column offset of about 1 LSB rms is left to the panel's offset correction.

@@ -162,8 +162,8 @@ extracted comparator unless the row says otherwise.
      - preamp_range at every corner in the CI run: gain within 4.2%, bandwidth within 6.9%
        (rows preamp_gain_range and preamp_bandwidth_range, 20%). comparator_settle at input common
        mode VCM and VCM +/- 0.15 V at ss_cold, ss_hot and ff_hot. ``make transitions`` at the same
-       three common modes: the ideal code at all 14 levels in all 12 cases, largest error 0.008
-       LSB.
+       three common modes at 8a21098: the ideal code at all 14 levels in all 12 cases, largest
+       error 0.008 LSB. Six of the cases on the present design, the same (README).
    * - F2
      - No row held DAC or preamp settling, and no convert_dc level puts a small residue right after
        a large one, so 1 to 2 LSB of settling error after the 256 LSB step would pass every row.

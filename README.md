@@ -66,7 +66,9 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the timing, the ope
 the characteristics over the four corners, power, column spread, curves and open points. Its
 figures, and those below, are from one `bash .ci/run` on a clean clone of commit ce48dd3 (signoff
 1.6c, SIGNOFF PASS for signoff/comparator.toml and signoff/tavac.toml, 53 minutes 50 seconds of
-wall time on 8 cores). "Extracted" means the comparator's extracted netlist with the other blocks
+wall time on 8 cores). A second run on a clean clone of 9f08c4e, which adds the datasheet, its
+plots and their script, also ended SIGNOFF PASS on both (67 minutes, with other simulations sharing
+the cores for half of it). "Extracted" means the comparator's extracted netlist with the other blocks
 on their schematics; every bench of signoff/tavac.toml runs that way, although signoff's own table
 calls such a run "schematic" because most of its cells are. Model figures come from the behavioural
 model, which takes its parameters from block simulations at the same corner. The comparator noise
@@ -155,9 +157,16 @@ comparator_offset --samples 0` at the four corners with this layout, is -0.06 to
 
 `make transitions` converts the whole circuit, with the extracted comparator, half an LSB either
 side of the transitions at 0, 128, 256 and 384 LSB from mid-scale, at input common mode VCM and
-VCM +/- 0.15 V at the four corners. Its last run gave the ideal code at all 14 levels in all 12
-cases. The largest error from the ideal mean code was 0.008 LSB (ss_hot, VCM + 0.15 V). A run took
-1524 to 1742 CPU seconds with eight running side by side on 8 cores.
+VCM +/- 0.15 V at the four corners. Its whole run at 8a21098, before the break-before-make decode
+and the sampler changes, gave the ideal code at all 14 levels in all 12 cases. The whole target was
+started again on this design while a CI run shared the cores, and every one of its runs hit
+signoff's 30-minute ngspice time-out, so it gave no result. Six of its cases were then run one
+by one with `signoff sim signoff/tavac.toml transitions --corner C --at cm_shift=S` on 9f08c4e
+(tt, ss_hot and ff_hot at VCM, ss_cold at VCM and VCM - 0.15 V, ff_hot at VCM - 0.15 V). All six
+gave the ideal code at all 14 levels, with the largest error from the ideal mean code 0.005 LSB
+(ss_hot, VCM). The other six cases (VCM + 0.15 V at every corner, and VCM - 0.15 V at tt and
+ss_hot) were not run on this design. A run took 1460 to 1690 analysis seconds with up to eight
+runs side by side on 8 cores, which is close to that time-out.
 
 `make crossed` runs the block benches (bias_startup, sampler_track, cdac_settle, comparator_noise
 and comparator_settle at VCM) with the extracted comparator at seven corners that the locked ones

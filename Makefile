@@ -25,12 +25,20 @@ test: packages rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each run whole
+# They run side by side, so that the short ones fill the cores that the long whole-circuit runs leave idle;
+# each log is printed when all have finished.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: packages rtl layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p $(BUILD)/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
-# whole circuit half an LSB either side of the major transitions, 11 to 28 CPU minutes a run
+# whole circuit half an LSB either side of the major transitions, the longest whole-circuit runs
 # the corners run side by side and the input common-mode shifts one after another, so four cores are used
 TRANSITION_CORNERS := tt ss_cold ss_hot ff_hot
 TRANSITION_SHIFTS := 0 -0.15 0.15
@@ -51,15 +59,20 @@ crossed: rtl layout
 	signoff sim benches/crossed/corners.toml bias_startup sampler_track cdac_settle comparator_noise comparator_settle \
 	    -j 4 --out $(BUILD)/crossed
 
-# comparator layouts for build/gds, and their pictures for doc/plots with KLayout's Python
+# comparator and cdac layouts for build/gds, the cdac's netlist for the converter's benches, and the
+# pictures for doc/plots with KLayout's Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: packages
 	$(PYTHON) layout/comparator.py
+	$(PYTHON) layout/cdac.py
+	signoff extract signoff/cdac.toml cdac
+	$(PYTHON) layout/decouple.py cdac $(BUILD)/extracted/cdac.spice $(BUILD)/extracted/cdac_decoupled.spice
 
 layout-plots: layout
 	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/preamp.gds doc/plots/preamp_layout.png
 	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/latch.gds doc/plots/latch_layout.png
+	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/cdac.gds doc/plots/cdac_layout.png
 
 # datasheet plots from the last signoff run of signoff/tavac.toml
 RUN ?= $(BUILD)/signoff/tavac

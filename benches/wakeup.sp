@@ -1,6 +1,6 @@
 TAVAC whole circuit power-down current and wake-up
-* 2 us in power-down, then release and three conversions at mid-scale
-.param t_release=2u
+* 1.2 us in power-down, then release and three conversions at mid-scale
+.param t_release=1.2u
 .include ../cells/tavac.spice
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
@@ -16,14 +16,14 @@ vrail rail 0 0
 vinp_src inp_src 0 {vcm + 0.585m}
 vinn_src inn_src 0 {vcm - 0.585m}
 
-.tran 1n 5.7u
+.tran 1n 4.9u
 
 * current drawn from each pin in the last microsecond of power-down
-.meas tran i_vdda_pd avg i(vdda) from=1u to=2u
-.meas tran i_vddd_pd avg i(vddd) from=1u to=2u
-.meas tran i_vrefp_pd avg i(vrefp_src) from=1u to=2u
-.meas tran i_vrefn_pd avg i(vrefn_src) from=1u to=2u
-.meas tran i_vcm_pd avg i(vcm_src) from=1u to=2u
+.meas tran i_vdda_pd avg i(vdda) from=0.2u to=1.2u
+.meas tran i_vddd_pd avg i(vddd) from=0.2u to=1.2u
+.meas tran i_vrefp_pd avg i(vrefp_src) from=0.2u to=1.2u
+.meas tran i_vrefn_pd avg i(vrefn_src) from=0.2u to=1.2u
+.meas tran i_vcm_pd avg i(vcm_src) from=0.2u to=1.2u
 .meas tran pd_vdda_ua param='-1e6*i_vdda_pd'
 .meas tran pd_vddd_ua param='-1e6*i_vddd_pd'
 .meas tran pd_vrefp_ua param='-1e6*i_vrefp_pd'

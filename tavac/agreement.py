@@ -18,7 +18,8 @@ def transistor_codes(folder, vdd):
     link.symlink_to(image)
     # ngspice lowers the case of a path in sim_args, so the image is reached through a link here
     top = deck.top_level().replace(str(image), "./tavac_control.vvp")
-    deck.run("convert_dc", top + "\n" + deck.body(deck.ROOT / "benches" / "convert_dc.sp"), folder)
+    # with the cdac extracted, one conversion run takes over 30 minutes, inside the bench's own 60
+    deck.run("convert_dc", top + "\n" + deck.body(deck.ROOT / "benches" / "convert_dc.sp"), folder, minutes=55)
     found = measure.conversions(measure.read_trace(folder / measure.TRACE), vdd)
     if len(found) != 8:
         raise measure.MeasureError(f"{len(found)} conversions, not 8")
@@ -34,11 +35,13 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         farads_per_um2, shrink_um, _ = model.kit_capacitor(header, "agreement")
         array = model.read_array(netlist, farads_per_um2, shrink_um)
+        _, weights, gain = model.cdac_weights(folder)
         volts, codes = transistor_codes(folder, vdd)
     except (KeyError, ValueError, model.ModelError, measure.MeasureError, deck.SimulationError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
-    predicted = model.convert(array, array, volts)
+    side = model.simulated_side(weights, gain, array)
+    predicted = model.convert(side, side, volts)
     for level, (transistor, behavioural) in enumerate(zip(codes, predicted)):
         print(f"level{level}: {volts[level]:+.4f} V transistors {transistor} model {behavioural}")
     print(f"code_difference_lsb = {np.max(np.abs(codes - predicted)) / measure.STEPS_PER_LSB:.4g}")

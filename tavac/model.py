@@ -60,6 +60,40 @@ class Array:
         return dataclasses.replace(self, msb=draw(self.msb), lsb=draw(self.lsb), termination=float(draw(self.termination)),
                                    bridge=float(draw(self.bridge)))
 
+    @property
+    def bits(self):
+        return self.weights()[0]
+
+    @property
+    def gain(self):
+        """Top-plate volts per volt of input: every capacitor, the termination too, samples the input."""
+        bits, termination, _ = self.weights()
+        return bits.sum() + termination
+
+    @property
+    def capacitance(self):
+        return self.weights()[2]
+
+
+@dataclasses.dataclass
+class Side:
+    """One side of the CDAC as simulated: bits 8 to 0 in top-plate volts per volt of bottom-plate move, and the
+    input's gain in top-plate volts per volt. array holds the capacitors that mismatch draws scale it by."""
+
+    bits: np.ndarray
+    gain: float
+    array: Array
+
+    @property
+    def capacitance(self):
+        return self.array.capacitance
+
+    def drawn(self, generator, coefficient, farads_per_um2):
+        """A copy scaled, weight by weight, as a draw of the kit's MIM mismatch scales the nominal array."""
+        drawn = self.array.drawn(generator, coefficient, farads_per_um2)
+        return Side(bits=self.bits * drawn.bits / self.array.bits, gain=self.gain * drawn.gain / self.array.gain,
+                    array=drawn)
+
 
 def ideal_array(unit=19.845e-15, node_parasitic=0.0):
     bridge = 16 * unit / 15
@@ -69,9 +103,7 @@ def ideal_array(unit=19.845e-15, node_parasitic=0.0):
 
 def attenuation(positive, negative):
     """Differential top-plate volts per volt of differential input."""
-    weights_p, termination_p, _ = positive.weights()
-    weights_n, termination_n, _ = negative.weights()
-    return (weights_p.sum() + termination_p + weights_n.sum() + termination_n) / 2
+    return (positive.gain + negative.gain) / 2
 
 
 def convert(positive, negative, vin, generator=None, noise_lsb=0.0, temperature=300.0, repeats=True, offset=0.0):
@@ -81,13 +113,12 @@ def convert(positive, negative, vin, generator=None, noise_lsb=0.0, temperature=
     decides 1 once TOPN - TOPP exceeds it.
     """
     vin = np.asarray(vin, float)
-    weights_p, _, top_p = positive.weights()
-    weights_n, _, top_n = negative.weights()
+    weights_p, weights_n = positive.bits, negative.bits
     gain = attenuation(positive, negative)
     # every bottom plate leaves its input for vcm, so each top moves opposite to its own input
     difference = gain * vin
     if generator is not None:
-        kt_c = np.sqrt(BOLTZMANN * temperature / top_p + BOLTZMANN * temperature / top_n)
+        kt_c = np.sqrt(BOLTZMANN * temperature / positive.capacitance + BOLTZMANN * temperature / negative.capacitance)
         difference = difference + kt_c * generator.standard_normal(vin.shape)
     comparator_sigma = noise_lsb * LSB * gain
 
@@ -143,11 +174,14 @@ def column(array, seed, coefficient, farads_per_um2):
 
 
 def offset_draws(mean, sigma, count, seed=OFFSET_DRAW_SEED):
-    """Comparator offsets (volts at the top plates) of count columns, Gaussian about the measured mean.
+    """Comparator offsets (volts at the top plates) of count columns, with exactly the measured mean and sigma.
 
     They come from their own generator, so a column's capacitors and noise do not change with the offset.
+    The draw is standardised because a plain draw of 100 with this seed has a sample sigma of 0.88 of the
+    one asked for, and the column spread would then read low.
     """
-    return mean + sigma * np.random.default_rng(seed).standard_normal(count)
+    draw = np.random.default_rng(seed).standard_normal(count)
+    return mean + sigma * (draw - draw.mean()) / draw.std(ddof=1)
 
 
 def lowest_sndr(array, noise_lsb, temperature, coefficient, farads_per_um2, repeats=True, draws=DRAWS, offsets=None):
@@ -264,6 +298,73 @@ def kit_capacitor(header, name):
     return parameter("sw_cap_mim_ca"), parameter("sw_cap_mim_dw") * 1e6, float(coefficient[1])
 
 
+def weights_from_residues(residues):
+    """Weights of bits 0 to 8 from the residues of their mirrored major-carry runs, bit 0 first, in their unit.
+
+    Bit 0's run holds bit 0 alone, and the run of bit i holds every lower bit against it, so its weight is its
+    residue plus the weights below it.
+    """
+    weights = []
+    for residue in residues:
+        weights.append(residue + sum(weights))
+    return np.array(weights)
+
+
+def array_lsb(weights):
+    """One LSB in the weights' unit: every bit and the termination, taken as heavy as bit 0, over 512."""
+    return (np.sum(weights) + weights[0]) / 2 ** (BITS - 1)
+
+
+def weight_error_lsb(residues):
+    """The largest error of a major-carry residue against one LSB of the array."""
+    residues = np.asarray(residues, float)
+    return largest(residues / array_lsb(weights_from_residues(residues)) - 1)
+
+
+def figure(log, name):
+    """The number that a log prints last as 'name = number'; a missing, garbled or infinite one raises."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=(.*)$", log)
+    if not found:
+        raise ModelError(f"the log prints no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ModelError(f"{name} reads {found[-1].strip()!r}, not a number") from None
+    if not np.isfinite(value):
+        raise ModelError(f"{name} reads {value}")
+    return value
+
+
+def read_weights(log):
+    """Residues and weights (volts, bit 0 first) and the attenuation that one cdac_weights log prints.
+
+    The printed weights must be those that the printed residues build, so a log mangled in any one of them is
+    refused. ngspice prints six digits, and bit 8 built from nine rounded residues can differ by 1e-5 of its
+    value, hence the 1e-4 allowed.
+    """
+    residues = np.array([figure(log, f"residue{bit}_v") for bit in range(BITS - 1)])
+    weights = np.array([figure(log, f"weight{bit}_v") for bit in range(BITS - 1)])
+    gain = figure(log, "attenuation")
+    built = weights_from_residues(residues)
+    for bit in range(BITS - 1):
+        if abs(weights[bit] - built[bit]) > 1e-4 * abs(built[bit]):
+            raise ModelError(f"weight{bit}_v reads {weights[bit]:.6g} V but the residues build {built[bit]:.6g} V")
+    if np.any(weights <= 0) or not 0 < gain <= 1:
+        raise ModelError(f"weights {weights} V and attenuation {gain} do not describe a cdac")
+    return residues, weights, gain
+
+
+def simulated_side(weights, gain, array):
+    """The Side of differential weights (volts over the whole reference span, bit 0 first) and an attenuation."""
+    return Side(bits=np.asarray(weights, float)[::-1] / (VREFP - VREFN), gain=gain, array=array)
+
+
+def cdac_weights(folder):
+    """Residues, weights and attenuation of both cdac sides at this corner, from the cdac_weights deck."""
+    log = deck.run("cdac_weights", deck.body(deck.ROOT / "benches" / "cdac_weights.sp"), folder)
+    return read_weights(log)
+
+
 def comparator_noise(folder):
     """Input-referred comparator noise in LSB at this corner, from the comparator_noise deck."""
     log = deck.run("comparator_noise", deck.body(deck.ROOT / "benches" / "comparator_noise.sp"), folder)
@@ -281,16 +382,7 @@ def mismatch_header(header, seed):
 
 def offset_figure(log):
     """The offset in mV that one comparator_offset log prints last."""
-    found = re.findall(r"(?im)^\s*offset_mv\s*=(.*)$", log)
-    if not found:
-        raise ModelError("the offset log prints no offset_mv")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise ModelError(f"offset_mv reads {found[-1].strip()!r}, not a number") from None
-    if not np.isfinite(value):
-        raise ModelError(f"offset_mv reads {value}")
-    return value
+    return figure(log, "offset_mv")
 
 
 def comparator_offsets(folder, seeds=OFFSET_SEEDS):
@@ -312,23 +404,33 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         farads_per_um2, shrink_um, coefficient = kit_capacitor(header, "model")
         array = read_array(netlist, farads_per_um2, shrink_um)
+        residues, weights, gain = cdac_weights(folder)
+        side = simulated_side(weights, gain, array)
         noise = comparator_noise(folder)
         offsets_mv = comparator_offsets(folder)
         mean_mv, sigma_mv = offsets_mv.mean(), offsets_mv.std(ddof=1)
         offsets = offset_draws(mean_mv * 1e-3, sigma_mv * 1e-3, COLUMNS)
-        averaged = lowest_sndr(array, noise, temperature, coefficient, farads_per_um2, offsets=offsets)
-        single = lowest_sndr(array, noise, temperature, coefficient, farads_per_um2, repeats=False, offsets=offsets)
-        offset_free = lowest_sndr(array, noise, temperature, coefficient, farads_per_um2)
-        offset_lsb, gain_pct = column_spread(array, coefficient, farads_per_um2, offsets)
+        averaged = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2, offsets=offsets)
+        single = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2, repeats=False, offsets=offsets)
+        offset_free = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2)
+        offset_lsb, gain_pct = column_spread(side, coefficient, farads_per_um2, offsets)
     except (KeyError, ValueError, ModelError, deck.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    lsb_mv = 1e3 * LSB * attenuation(array, array)
+
+    # weights in LSB of the simulated array
+    lsb = array_lsb(weights)
+    for bit in range(BITS - 2, -1, -1):
+        print(f"weight{bit}_lsb = {weights[bit] / lsb:.6g}")
+    print(f"weight_error_lsb = {weight_error_lsb(residues):.4g}")
+    print(f"attenuation = {gain:.5g}")
+    print(f"attenuation_from_weights = {lsb * 2 ** (BITS - 1) / (VREFP - VREFN):.5g}")
+
+    lsb_mv = 1e3 * LSB * gain
     print(f"noise_lsb = {noise:.4g}")
     print(f"offset_mean_mv = {mean_mv:.4g}")
     print(f"offset_sigma_mv = {sigma_mv:.4g}")
     print(f"offset_runs = {offsets_mv.size}")
-    # the comparator's offset in converter LSB, through the nominal top-plate attenuation
     print(f"offset_sigma_lsb = {sigma_mv / lsb_mv:.4g}")
     print(f"sndr_db = {averaged:.4g}")
     print(f"single_decision_sndr_db = {single:.4g}")

@@ -35,7 +35,12 @@ class ModelCorner:
         header = (folder / "header.spice").read_text()
         netlist = (folder / "cells.spice").read_text()
         self.farads_per_um2, shrink_um, self.coefficient = model.kit_capacitor(header, self.name)
-        self.array = model.read_array(netlist, self.farads_per_um2, shrink_um)
+        array = model.read_array(netlist, self.farads_per_um2, shrink_um)
+        weights_log = folder / "cdac_weights.log"
+        if not weights_log.is_file():
+            raise PlotError(f"{weights_log} is missing")
+        _, weights, gain = model.read_weights(weights_log.read_text())
+        self.side = model.simulated_side(weights, gain, array)
         self.temperature = float(re.search(r"(?m)^\.temp\s+(\S+)", header)[1]) + 273.15
         offsets_mv = [model.offset_figure(path.read_text())
                       for path in sorted(folder.glob("comparator_offset_seed*.log"))]
@@ -45,7 +50,7 @@ class ModelCorner:
         self.offsets = model.offset_draws(offsets_mv.mean() * 1e-3, offsets_mv.std(ddof=1) * 1e-3, model.COLUMNS)
 
     def column(self, seed):
-        return model.column(self.array, seed, self.coefficient, self.farads_per_um2)
+        return model.column(self.side, seed, self.coefficient, self.farads_per_um2)
 
     def sine_codes(self, seed, noise_lsb=None, repeats=True):
         positive, negative, generator = self.column(seed)
@@ -180,7 +185,7 @@ def wakeup(run, corner, path):
     for moment, code, _ in found:
         axes[3].annotate(f"{code / STEPS_PER_LSB:.2f}", (moment * 1e6, vdd), fontsize=7, ha="left", va="top")
     axes[-1].set_xlabel("time (us)")
-    axes[0].set_title(f"transistors (extracted comparator) at {corner}: PD release at 2 us, code in LSB at each DONE",
+    axes[0].set_title(f"transistors (extracted comparator and cdac) at {corner}: PD release at 1.2 us, code in LSB at each DONE",
                       fontsize=9)
     save(figure, path)
     return found

@@ -186,3 +186,28 @@ def test_mismatch_header_switches_mismatch_on_and_sets_the_seed():
         model.mismatch_header(header.replace(".option seed=1 ", ".option "), 107)
     with pytest.raises(ModelError):
         model.mismatch_header(header.replace(".param MC_MM_SWITCH=0\n", ""), 107)
+
+
+def scaled_side(gain):
+    """An ideal array's weights and input gain, both scaled to the top-plate attenuation given."""
+    array = model.ideal_array()
+    weights = (model.VREFP - model.VREFN) * array.bits[::-1] * gain / array.gain
+    return model.simulated_side(weights, gain, array)
+
+
+@pytest.mark.parametrize("gain", [0.8, 0.4])
+def test_column_offset_sigma_is_the_measured_sigma_through_the_attenuation(gain):
+    offsets = model.offset_draws(0.3e-3, 2.0e-3, model.COLUMNS)
+    offset_lsb, gain_pct = model.column_spread(scaled_side(gain), 0.0, 2e-15, offsets)
+    expected = 2.0e-3 / (gain * LSB)
+    assert offset_lsb.std(ddof=1) == pytest.approx(expected, rel=0.02)
+    assert offset_lsb.mean() == pytest.approx(-0.3e-3 / (gain * LSB), abs=0.02)
+    assert model.largest(offset_lsb) == pytest.approx(model.largest(offsets) / (gain * LSB), rel=0.02)
+    assert model.largest(gain_pct) < 0.01
+
+
+def test_offset_draws_have_exactly_the_measured_mean_and_sigma():
+    for count in (20, 100):
+        offsets = model.offset_draws(-0.5e-3, 2.3e-3, count)
+        assert offsets.mean() == pytest.approx(-0.5e-3, rel=1e-9)
+        assert offsets.std(ddof=1) == pytest.approx(2.3e-3, rel=1e-9)

@@ -1,0 +1,182 @@
+cdac bit weights and top-plate attenuation from mirrored major-carry runs of both sides
+.include ../cells/sampler.spice
+.include ../cells/cdac.spice
+.include ../cells/preamp.spice
+.include ../cells/latch.spice
+.include ../cells/bias.spice
+
+* supply and references
+vdda vdda 0 {vdd}
+vrefp refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 10
+
+* runs of 200 ns: the attenuation run, then bits 0 to 8
+* Every run resets the top plates with SAMPLE_TOP and SAMPLE high until 40 and 45 ns, takes its
+* baseline over 95 to 105 ns, moves its bits at 110 ns, reads the residue over 145 to 155 ns and
+* returns the bits to VCM at 160 ns. The first run starts in reset so that the operating point has
+* the top plates tied to VCM.
+.param period=200n step=2.34375m
+
+* differential input of one LSB during the first sampling only
+vinp inp_src 0 pwl(0 {vcm+step/2} 60n {vcm+step/2} 61n {vcm})
+rinp inp_src vinp 100
+vinn inn_src 0 pwl(0 {vcm-step/2} 60n {vcm-step/2} 61n {vcm})
+rinn inn_src vinn 100
+
+* sampling controls
+vsample sample_src 0 pulse({vdd} 0 45n 0.5n 0.5n 154n {period})
+rsample sample_src sample_in 50
+xbsample sample_in 0 0 vdda vdda sample sky130_fd_sc_hd__buf_4
+xsamplerp vinp sample bootp vdda 0 sampler
+xsamplern vinn sample bootn vdda 0 sampler
+vsample_top sample_top_src 0 pulse({vdd} 0 40n 0.5n 0.5n 159n {period})
+rsample_top sample_top_src sample_top_in 50
+xbsample_top sample_top_in 0 0 vdda vdda sample_top sky130_fd_sc_hd__buf_2
+
+* bit controls
+* HI of bit i is high in its own run only, LO of bit j in the runs of every higher bit
+vhi0 hi0_src 0 pulse(0 {vdd} {1*period+110n} 0.5n 0.5n 50n 1)
+vhi1 hi1_src 0 pulse(0 {vdd} {2*period+110n} 0.5n 0.5n 50n 1)
+vhi2 hi2_src 0 pulse(0 {vdd} {3*period+110n} 0.5n 0.5n 50n 1)
+vhi3 hi3_src 0 pulse(0 {vdd} {4*period+110n} 0.5n 0.5n 50n 1)
+vhi4 hi4_src 0 pulse(0 {vdd} {5*period+110n} 0.5n 0.5n 50n 1)
+vhi5 hi5_src 0 pulse(0 {vdd} {6*period+110n} 0.5n 0.5n 50n 1)
+vhi6 hi6_src 0 pulse(0 {vdd} {7*period+110n} 0.5n 0.5n 50n 1)
+vhi7 hi7_src 0 pulse(0 {vdd} {8*period+110n} 0.5n 0.5n 50n 1)
+vhi8 hi8_src 0 pulse(0 {vdd} {9*period+110n} 0.5n 0.5n 50n 1)
+vlo0 lo0_src 0 pulse(0 {vdd} {2*period+110n} 0.5n 0.5n 50n {period})
+vlo1 lo1_src 0 pulse(0 {vdd} {3*period+110n} 0.5n 0.5n 50n {period})
+vlo2 lo2_src 0 pulse(0 {vdd} {4*period+110n} 0.5n 0.5n 50n {period})
+vlo3 lo3_src 0 pulse(0 {vdd} {5*period+110n} 0.5n 0.5n 50n {period})
+vlo4 lo4_src 0 pulse(0 {vdd} {6*period+110n} 0.5n 0.5n 50n {period})
+vlo5 lo5_src 0 pulse(0 {vdd} {7*period+110n} 0.5n 0.5n 50n {period})
+vlo6 lo6_src 0 pulse(0 {vdd} {8*period+110n} 0.5n 0.5n 50n {period})
+vlo7 lo7_src 0 pulse(0 {vdd} {9*period+110n} 0.5n 0.5n 50n {period})
+vlo8 lo8_src 0 0
+rhi0 hi0_src hi0_in 50
+rhi1 hi1_src hi1_in 50
+rhi2 hi2_src hi2_in 50
+rhi3 hi3_src hi3_in 50
+rhi4 hi4_src hi4_in 50
+rhi5 hi5_src hi5_in 50
+rhi6 hi6_src hi6_in 50
+rhi7 hi7_src hi7_in 50
+rhi8 hi8_src hi8_in 50
+rlo0 lo0_src lo0_in 50
+rlo1 lo1_src lo1_in 50
+rlo2 lo2_src lo2_in 50
+rlo3 lo3_src lo3_in 50
+rlo4 lo4_src lo4_in 50
+rlo5 lo5_src lo5_in 50
+rlo6 lo6_src lo6_in 50
+rlo7 lo7_src lo7_in 50
+rlo8 lo8_src lo8_in 50
+xbhi0 hi0_in 0 0 vdda vdda hi0 sky130_fd_sc_hd__buf_2
+xbhi1 hi1_in 0 0 vdda vdda hi1 sky130_fd_sc_hd__buf_2
+xbhi2 hi2_in 0 0 vdda vdda hi2 sky130_fd_sc_hd__buf_2
+xbhi3 hi3_in 0 0 vdda vdda hi3 sky130_fd_sc_hd__buf_2
+xbhi4 hi4_in 0 0 vdda vdda hi4 sky130_fd_sc_hd__buf_2
+xbhi5 hi5_in 0 0 vdda vdda hi5 sky130_fd_sc_hd__buf_2
+xbhi6 hi6_in 0 0 vdda vdda hi6 sky130_fd_sc_hd__buf_2
+xbhi7 hi7_in 0 0 vdda vdda hi7 sky130_fd_sc_hd__buf_2
+xbhi8 hi8_in 0 0 vdda vdda hi8 sky130_fd_sc_hd__buf_2
+xblo0 lo0_in 0 0 vdda vdda lo0 sky130_fd_sc_hd__buf_2
+xblo1 lo1_in 0 0 vdda vdda lo1 sky130_fd_sc_hd__buf_2
+xblo2 lo2_in 0 0 vdda vdda lo2 sky130_fd_sc_hd__buf_2
+xblo3 lo3_in 0 0 vdda vdda lo3 sky130_fd_sc_hd__buf_2
+xblo4 lo4_in 0 0 vdda vdda lo4 sky130_fd_sc_hd__buf_2
+xblo5 lo5_in 0 0 vdda vdda lo5 sky130_fd_sc_hd__buf_2
+xblo6 lo6_in 0 0 vdda vdda lo6 sky130_fd_sc_hd__buf_2
+xblo7 lo7_in 0 0 vdda vdda lo7 sky130_fd_sc_hd__buf_2
+xblo8 lo8_in 0 0 vdda vdda lo8 sky130_fd_sc_hd__buf_2
+vpark park_src 0 0
+rpark park_src park_in 50
+xbpark park_in 0 0 vdda vdda park sky130_fd_sc_hd__buf_2
+
+* both sides, the n side with HI and LO swapped as in the converter
+xdacp topp vinp bootp sample sample_top hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
++ vrefp vrefn vcm vdda 0 cdac
+xdacn topn vinn bootn sample sample_top lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0
++ vrefp vrefn vcm vdda 0 cdac
+cwtopp topp 0 6f
+cwtopn topn 0 6f
+
+* comparator load, latch in reset as during every DAC move
+xbias park nbias vdda 0 bias
+xpre topn topp prep pren nbias vdda 0 preamp
+xlat prep pren park outp outn vdda 0 latch
+cwprep prep 0 4f
+cwpren pren 0 4f
+
+.control
+set num_threads=1
+save v(topp) v(topn) v(vinp) v(vinn)
+tran 1n 2000n
+let top = v(topp) - v(topn)
+let input = v(vinp) - v(vinn)
+
+* baseline and residue of each run, and the residue's drift over its window
+let period = 200e-9
+let base = vector(10)
+let moved = vector(10)
+let drift = vector(10)
+let run = 0
+while run < 10
+  let from = run * period + 95e-9
+  let to = run * period + 105e-9
+  meas tran window_v avg top from=$&from to=$&to
+  let base[run] = window_v
+  let from = run * period + 145e-9
+  let to = run * period + 155e-9
+  meas tran window_v avg top from=$&from to=$&to
+  let moved[run] = window_v
+  meas tran early_v find top at=$&from
+  meas tran late_v find top at=$&to
+  let drift[run] = late_v - early_v
+  let run = run + 1
+end
+
+* weights: bit 0 alone, then each bit over the sum of those below it
+let residue = moved - base
+let weight = vector(9)
+let below = 0
+let bit = 0
+while bit < 9
+  let weight[bit] = residue[bit + 1] + below
+  let below = below + weight[bit]
+  let bit = bit + 1
+end
+* the termination counts as a second bit 0
+let lsb = (below + weight[0]) / 512
+
+* attenuation against the baseline of the next run, whose input sat at VCM
+meas tran sampled_v find input at=40n
+let attenuation = (base[1] - base[0]) / sampled_v
+
+let error = 0
+let bit = 8
+while bit >= 0
+  set index = $&bit
+  let value = residue[bit + 1]
+  echo "residue{$index}_v = $&value"
+  let value = weight[bit]
+  echo "weight{$index}_v = $&value"
+  let value = abs(residue[bit + 1] / lsb - 1)
+  let error = max(error, value)
+  let bit = bit - 1
+end
+let lsb_mv = lsb * 1e3
+let drift_lsb = vecmax(abs(drift)) / lsb
+let weight_error_lsb = error
+echo "lsb_mv = $&lsb_mv"
+echo "attenuation = $&attenuation"
+echo "drift_lsb = $&drift_lsb"
+echo "weight_error_lsb = $&weight_error_lsb"
+rusage time
+quit
+.endc
+.end

@@ -1,0 +1,145 @@
+import os
+
+import gdstk
+
+from cdac_array import draw_array, port, via
+from cdac_switches import draw_switches
+from comparator import box, snap
+
+# sizes in um
+FLOOR = {
+    # the array's bit-8 pin this far left of the TOP reset switch, which puts its LSBTOP pin near the
+    # LSBTOP reset switch, so that no bottom-plate track crosses TOP or LSBTOP
+    "clearance": 2.7,
+    "channel": 12.0,
+    "wire": 0.4,
+    "track_pitch": 0.8,
+    # metal3 at least 1.34 um below the lowest capm, which sits 0.45 um above the array's edge
+    "shield": (-2.4, -0.9),
+    "top_run": -1.65,
+    "first_track": -3.2,
+    # a clear column for the VSS strap down to the switch row's bus
+    "vss_x": 0.9,
+}
+BOTTOM_PLATES = ["BP8", "BP7", "BP6", "BP5", "BP4", "BP3", "BP2", "BP1", "BP0", "BPT"]
+PORTS = ["VIN", "BOOT", "SAMPLE", "SAMPLE_TOP", "VREFP", "VREFN", "VCM", "VDDA", "VSS"]
+PORTS += [f"{name}{bit}" for name in ("HI", "LO") for bit in range(8, -1, -1)]
+INNER = BOTTOM_PLATES + ["LSBTOP", "SAMPLE_LATE"]
+
+
+def centre(rects):
+    layer, x0, _, x1, _ = rects[0]
+    return layer, snap((x0 + x1) / 2)
+
+
+def stack(cell, layers, x, y):
+    # via2 between metal2 and metal3, via3 between metal3 and metal4, with 0.4 um pads on each metal
+    order = ["met2", "met3", "met4"]
+    low, high = sorted(order.index(layer) for layer in layers)
+    for index in range(low, high + 1):
+        # a lone met3 pad is 0.5 um square, for its minimum area
+        half = 0.25 if order[index] == "met3" else FLOOR["wire"] / 2
+        box(cell, order[index], x - half, y - half, x + half, y + half)
+    for index in range(low, high):
+        via(cell, ("via2", "via3")[index], x, y)
+
+
+def vertical(cell, layer, x, y0, y1):
+    half = FLOOR["wire"] / 2
+    box(cell, layer, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+
+
+def track_order(array_x, switch_x):
+    """Bottom-plate nets from the highest track down.
+
+    A drop from the array must end above the rise from the switch row that it would meet in the same column.
+    """
+    clear = 1.0
+    below = {net: {other for other in BOTTOM_PLATES
+                   if other != net and abs(array_x[net] - switch_x[other]) < clear} for net in BOTTOM_PLATES}
+    order = []
+    while len(order) < len(BOTTOM_PLATES):
+        ready = [net for net in BOTTOM_PLATES if net not in order
+                 and not any(net in below[other] for other in BOTTOM_PLATES if other not in order)]
+        if not ready:
+            raise ValueError("the bottom-plate tracks have a cyclic column conflict")
+        order.append(ready[0])
+    return order
+
+
+def draw_cdac():
+    switches, switch_pins = draw_switches()
+    array, array_pins = draw_array()
+    row_top = switches.bounding_box()[1][1]
+    left = centre(switch_pins["TOP"])[1] - centre(array_pins["BP8"])[1] - FLOOR["clearance"]
+    origin = (snap(left), snap(row_top + FLOOR["channel"]))
+    base = origin[1]
+
+    cell = gdstk.Cell("cdac")
+    cell.add(gdstk.Reference(switches, (0, 0)), gdstk.Reference(array, origin))
+    pins = {}
+
+    def array_x(net):
+        return snap(centre(array_pins[net])[1] + origin[0])
+
+    # bottom-plate channel, met2 columns and met3 tracks
+    drops = {net: array_x(net) for net in BOTTOM_PLATES}
+    rises = {net: centre(switch_pins[net])[1] for net in BOTTOM_PLATES}
+    for index, net in enumerate(track_order(drops, rises)):
+        y = snap(base + FLOOR["first_track"] - index * FLOOR["track_pitch"])
+        vertical(cell, "met2", drops[net], base, y)
+        vertical(cell, "met2", rises[net], row_top, y)
+        left, right = min(drops[net], rises[net]) - 0.2, max(drops[net], rises[net]) + 0.2
+        if right - left < 1.4:
+            box(cell, "met2", left, y - 0.2, right, y + 0.2)
+            continue
+        box(cell, "met3", left, y - 0.2, right, y + 0.2)
+        for x in (drops[net], rises[net]):
+            stack(cell, ("met2", "met3"), x, y)
+
+    # VSS shield under the TOP run, tied to the array's dummies and down to the switch row's VSS bus
+    top_x, switch_top = array_x("TOP"), centre(switch_pins["TOP"])[1]
+    low, high = (snap(base + edge) for edge in FLOOR["shield"])
+    box(cell, "met3", FLOOR["vss_x"] - 0.4, low, switch_top + 1.0, high)
+    _, vss_x0, _, vss_x1, _ = array_pins["VSS"][0]
+    box(cell, "met3", origin[0] + vss_x0, high - 0.1, origin[0] + vss_x1, base + 0.2)
+    _, _, bus_y0, _, bus_y1 = switch_pins["VSS"][0]
+    strap = snap((bus_y0 + bus_y1) / 2)
+    stack(cell, ("met3", "met4"), FLOOR["vss_x"], snap((low + high) / 2))
+    stack(cell, ("met3", "met4"), FLOOR["vss_x"], strap)
+    vertical(cell, "met4", FLOOR["vss_x"], strap, (low + high) / 2)
+
+    # TOP from the array's trunk along the shield to its reset switch
+    run = snap(base + FLOOR["top_run"])
+    vertical(cell, "met4", top_x, base, run)
+    box(cell, "met4", top_x - 0.2, run - 0.2, switch_top + 0.2, run + 0.2)
+    vertical(cell, "met4", switch_top, run, row_top - 0.5)
+    stack(cell, ("met2", "met4"), switch_top, snap(row_top - 0.5))
+
+    # LSBTOP straight down to its reset switch, clear of every track
+    lsb_x, switch_lsb = array_x("LSBTOP"), centre(switch_pins["LSBTOP"])[1]
+    vertical(cell, "met4", lsb_x, base, run)
+    box(cell, "met4", min(lsb_x, switch_lsb) - 0.2, run - 0.2, max(lsb_x, switch_lsb) + 0.2, run + 0.2)
+    vertical(cell, "met4", switch_lsb, run, row_top - 0.5)
+    stack(cell, ("met2", "met4"), switch_lsb, snap(row_top - 0.5))
+
+    # ports and probed inner nets, labelled in the top cell
+    _, x0, y0, x1, y1 = array_pins["TOP"][0]
+    port(cell, pins, "TOP", "met4", origin[0] + x0, base + 5, origin[0] + x1, base + 6)
+    for net in PORTS + INNER:
+        layer, x0, y0, x1, y1 = switch_pins[net][0]
+        port(cell, pins, net, layer, x0, y0, x1, y1)
+    return cell, pins
+
+
+def main():
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+    cell, _ = draw_cdac()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(os.path.join(root, "build", "gds", "cdac.gds"))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,52 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import decouple  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "decouple_cdac.spice"
+
+
+def lines_of(text):
+    return [line.split() for line in text.split("\n") if line.strip()]
+
+
+def capacitance(rows, net):
+    return sum(decouple.farads(row[3]) for row in rows if row[0][0] in "cC" and net in row[1:3])
+
+
+def test_parallel_fingers_merge_with_their_junctions_on_the_right_side():
+    rows = lines_of(decouple.decouple(CASE.read_text(), "cdac"))
+    fets = [row for row in rows if row[0][0] in "xX" and "fet" in row[5]]
+    assert len(fets) == 2
+    merged = next(row for row in fets if "l=0.35" in row)
+    sizes = dict(word.split("=") for word in merged[6:])
+    assert float(sizes["w"]) == pytest.approx(12)
+    # X1 is drawn the other way round, so its 1.74 um2 source junction sits on bp8 as X0's drain does
+    assert merged[1] == "bp8"
+    assert float(sizes["ad"]) == pytest.approx(3.48)
+    assert float(sizes["as"]) == pytest.approx(1.74)
+    assert float(sizes["pd"]) == pytest.approx(25.16)
+
+
+def test_couplings_off_the_signal_path_go_to_ground_and_every_net_keeps_its_capacitance():
+    before = lines_of(CASE.read_text())
+    after = lines_of(decouple.decouple(CASE.read_text(), "cdac"))
+    for net in ("xbit8_cmon", "xbit8_rpb", "TOP", "bp8"):
+        assert capacitance(after, net) == pytest.approx(capacitance(before, net), rel=1e-5)
+    coupled = {frozenset(row[1:3]) for row in after if row[0][0] in "cC"}
+    assert frozenset(("xbit8_cmon", "xbit8_rpb")) not in coupled
+    assert frozenset(("xbit8_cmon", "VSS")) in coupled
+    assert frozenset(("TOP", "xbit8_rpb")) in coupled
+    assert frozenset(("bp8", "xbit8_cmon")) in coupled
+
+
+def test_a_missing_cell_or_a_garbled_capacitor_fails():
+    with pytest.raises(decouple.NetlistError):
+        decouple.decouple(CASE.read_text(), "preamp")
+    with pytest.raises(decouple.NetlistError):
+        decouple.decouple(CASE.read_text().replace("2.0f", "two"), "cdac")
+    with pytest.raises(decouple.NetlistError):
+        decouple.decouple(CASE.read_text().replace(".ends", ""), "cdac")

@@ -32,7 +32,7 @@ Block diagram
        one NMOS input switch for each unit capacitor.
    * - cdac
      - Split array on cap_mim_m3_1 (unit 3 x 3 um): bits 8 to 4 of 16u to 1u on the top plate,
-       bits 3 to 0 of 8u to 1u and a 1u termination behind a bridge capacitor, 32u (0.64 pF) a
+       bits 3 to 0 of 8u to 1u and a 1u termination behind a 3.14 x 3.14 um bridge, 32u (0.64 pF) a
        side. Each bottom plate has an input switch and VREFP, VCM and VREFN switches, decoded
        locally from HI and LO so that a reference switch closes only after the VCM switch has
        opened, and the other way round.
@@ -49,8 +49,33 @@ Block diagram
      - Synthesisable SystemVerilog: cycle counter, successive approximation, repeat counter,
        output register and the power-down sequence.
 
-The comparator (preamplifier and latch) is drawn, and every simulated figure below that involves
-it comes from its extracted netlist, with the other blocks on their schematics.
+The comparator (preamplifier and latch) and the cdac are drawn, and every simulated figure below
+that involves them comes from their extracted netlists, with the sampler and the bias on their
+schematics.
+
+Layout
+------
+
+The cdac is drawn by layout/cdac.py (gdstk) as one side, which the top level instances twice. Its
+47 units and the bridge sit in one array of 3 x 3 um MIMs at a pitch of 5.5 x 4.9 um with a ring of
+42 dummy units on VSS. The top segment (bits 8 to 4 and the bridge) fills a block of 4 x 8 sites, in
+which bits 8 to 5 are each placed about the block's centre. The LSB segment (bits 3 to 0 and the
+termination) fills a block of 4 x 4 sites of its own, and a column of dummies separates every TOP
+capm from every LSBTOP capm. Every MIM, the bridge and the termination included, has a metal4 strap
+over the same share of its capm. The bottom plates leave on metal2 under their own metal3 plates,
+so no bottom-plate wire runs under a TOP or LSBTOP strap in a gap, and a metal3 VSS shield lies
+under the TOP run to the reset switch.
+
+The nine bit switch cells are drawn by one function from a width table, in a row below the array,
+with the sample complements, the late-sample delay, the top-plate reset switches and the
+termination switches in a cell of their own between bits 4 and 3. A channel of metal3 tracks joins
+each bottom plate to its switch cell, and neither TOP nor LSBTOP crosses a track.
+
+Magic's sky130 tech file has no capacitance rule for capm, so the coupling between the top plates
+of neighbouring MIMs is not extracted and metal4 drawn over capm reads as plate capacitance that
+silicon lacks (0.82 fF a unit here, 4.1%). The equal straps keep that error in every weight's ratio,
+and the dummy column keeps TOP and LSBTOP units from facing each other, but the absolute weights of
+the extracted array are about 4% higher than silicon's.
 
 Ports
 -----
@@ -217,14 +242,18 @@ fast with high R and C, and the two skewed processes at -20 C) are run on the bl
 Electrical characteristics
 --------------------------
 
-Figures are from one run of .ci/run on a clean clone of commit ce48dd3 (signoff 1.6c, SIGNOFF PASS
-on signoff/comparator.toml and signoff/tavac.toml, 53 minutes 50 seconds of wall time on 8 cores),
-except where a row names a make target. "Extracted" means the comparator's extracted netlist with
-the other blocks on their schematics, "schematic" a block bench with no drawn block, and "model"
-the behavioural model, whose parameters come from block simulations that the same run makes at
-the same corner. Min and max are over the four corners, and typ is tt. Comparator noise is an
-estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent
-in transient.
+Figures are from one run of .ci/run on a clean clone of commit bcee25a (signoff 1.6c, SIGNOFF PASS
+on signoff/cdac.toml and signoff/comparator.toml, reference_charge missed in signoff/tavac.toml),
+except where a row names a make target. Every row of signoff/tavac.toml was measured in that run
+except the agreement, whose model half is given as
+the model's own code recomputes it from that run's simulation logs, since the model of bcee25a
+converted with the deck's one-LSB step attenuation (design review, row L1). The model figures below
+are recomputed the same way, with no simulation changed. "Extracted" means the extracted comparator
+and cdac with the sampler and the bias on their schematics, "schematic" a block bench with no drawn
+block, and "model" the behavioural model, whose parameters come from block simulations that the
+same run makes at the same corner. Min and max are over the four corners, and typ is tt. Comparator
+noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -245,43 +274,43 @@ in transient.
      - bits
      - DATA in quarter LSB
    * - DC line error, eight levels over 90% of full scale
-     - 0.570
      - 0.571
      - 0.571
+     - 0.573
      - 2
      - LSB
      - convert_dc, extracted
    * - End codes against ideal
-     - 0.299
-     - 0.300
+     - 0.193
+     - 0.302
      - 0.302
      - 4
      - LSB
      - convert_dc, extracted
    * - SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats
-     - 60.03 (ff_hot)
-     - 60.23
-     - 60.41
+     - 59.69 (ff_hot)
+     - 60.01
+     - 60.22
      - 58 (60 stretch)
      - dB
      - model
    * - SNDR with a single LSB decision
-     - 59.22
-     - 59.46
-     - 59.68
+     - 58.88
+     - 59.25
+     - 59.47
      -
      - dB
      - model
    * - Averaging gain of the four repeats
-     - 0.74
-     - 0.77
+     - 0.76
+     - 0.76
      - 0.87
      - 1.5 (stretch, missed)
      - dB
      - model
    * - DNL, INL of the worst capacitor draw
      -
-     - 0.36, 0.45
+     - 0.27, 0.41
      -
      -
      - LSB
@@ -301,10 +330,10 @@ in transient.
      - mV
      - model's own runs, extracted
    * - Comparator noise, input-referred
-     - 0.085
-     - 0.091
-     - 0.108
-     - 0.35 (ss_hot, 0.101)
+     - 0.086
+     - 0.093
+     - 0.109
+     - 0.35 (ss_hot, 0.103)
      - LSB rms
      - comparator_noise deck, extracted, estimate from .noise (the row at ss_hot, the other corners through the model bench)
    * - Supply ripple, 50 mVpp square at 4.1 MHz, mid-scale code movement over eight conversions
@@ -336,9 +365,9 @@ in transient.
      - us
      - bias_startup, schematic
    * - Power, VDDA and the references, 1 MS/s
-     - 0.066
-     - 0.099
-     - 0.159
+     - 0.071
+     - 0.105
+     - 0.166
      - 0.5 (tt)
      - mW
      - convert_dc, extracted
@@ -355,25 +384,25 @@ in transient.
      -
      - 1
      - LSB
-     - agreement, model and extracted
+     - agreement, model recomputed from the logs of the CI run, and extracted
    * - DAC time constant after the 256 LSB step
-     - 0.38
+     - 0.52
      -
-     - 0.63
+     - 0.87
      - 1 (own)
      - ns
      - cdac_settle, extracted, three corners
    * - Tracking time constant after a full-scale input step
-     - 0.61
+     - 0.68
      -
-     - 1.39
+     - 1.96
      - 10 (own)
      - ns
-     - sampler_track, schematic, three corners
+     - sampler_track, extracted cdac, three corners
    * - Residue error 25 ns after the 256 and 128 LSB steps, input CM 0.75 to 1.05 V
-     - 0.005
+     - 0.002
      -
-     - 0.122
+     - 0.099
      - 0.25 (own)
      - LSB
      - comparator_settle, extracted, three corners
@@ -400,7 +429,7 @@ in transient.
      - sampler_track, schematic, three corners (VDDA + 0.04 to 0.07 V)
    * - Charge per conversion from VREFP, and returned to VREFN
      -
-     - 0.560, 0.526
+     - 0.783, 0.754
      -
      - 0.7 (own, VREFP)
      - pC
@@ -417,8 +446,8 @@ Margins
 
 Every locked row and every own row of signoff/tavac.toml, at its worst corner. The margin of a row
 with an upper limit is (limit - figure) / limit. Rows whose limit is zero (wrong decisions, logic
-failures, routing violations) have no ratio and are met at zero. SNDR is a ratio already: 2.03 dB
-above 58 dB means that the noise and distortion may grow by 60% before the row fails.
+failures, routing violations) have no ratio and are met at zero. SNDR is a ratio already: 1.69 dB
+above 58 dB means that the noise and distortion may grow by 48% before the row fails.
 
 .. list-table::
    :header-rows: 1
@@ -429,30 +458,30 @@ above 58 dB means that the noise and distortion may grow by 60% before the row f
      - Limit
      - Margin
      - Corner
+   * - dac_time_constant (own)
+     - 0.872 ns
+     - 1 ns
+     - 13%
+     - ss_cold
    * - wakeup
      - 1.401 us
      - 2 us
      - 30%
      - every corner
-   * - dac_time_constant (own)
-     - 0.632 ns
-     - 1 ns
-     - 37%
-     - ss_cold
    * - comparator_offset
      - 2.26 mV
      - 4 mV
      - 44%
      - ss_cold
    * - residue_128 (own)
-     - 0.122 LSB
+     - 0.081 LSB
      - 0.25 LSB
-     - 51%
-     - ff_hot, input CM 0.75 V
+     - 68%
+     - ss_cold, input CM 1.05 V
    * - residue_256 (own)
-     - 0.100 LSB
+     - 0.099 LSB
      - 0.25 LSB
-     - 60%
+     - 61%
      - ff_hot, input CM 0.75 V
    * - powerdown_current
      - 0.71 uA
@@ -465,29 +494,29 @@ above 58 dB means that the noise and distortion may grow by 60% before the row f
      - 66%
      - ss_cold
    * - comparator_noise
-     - 0.101 LSB
+     - 0.103 LSB
      - 0.35 LSB
      - 71%
      - ss_hot
    * - dc_transfer
-     - 0.571 LSB
+     - 0.573 LSB
      - 2 LSB
      - 71%
-     - tt
+     - ss_hot
    * - preamp_gain_range (own)
      - 4.2%
      - 20%
      - 79%
      - ss_cold
    * - power
-     - 0.099 mW
+     - 0.105 mW
      - 0.5 mW
-     - 80%
+     - 79%
      - tt
    * - tracking_time_constant (own)
-     - 1.39 ns
+     - 1.96 ns
      - 10 ns
-     - 86%
+     - 80%
      - ss_cold
    * - bias_startup_holdoff (own), bias_startup
      - 0.047 us
@@ -498,21 +527,21 @@ above 58 dB means that the noise and distortion may grow by 60% before the row f
      - 0.302 LSB
      - 4 LSB
      - 92%
-     - ss_hot
+     - tt
    * - supply_ripple, model_agreement, wakeup_first_code, ripple_quiet_code, wakeup_settled_code
      - 0 to 0.001 LSB
      - 1 to 4 LSB
      - 100%
      - every corner
    * - reference_charge (own)
-     - 0.560 pC
+     - 0.783 pC
      - 0.7 pC
-     - 20%
+     - missed (-12%)
      - tt
    * - sndr
-     - 60.03 dB
+     - 59.69 dB
      - 58 dB
-     - 2.03 dB
+     - 1.69 dB
      - ff_hot
    * - flow_setup, flow_hold
      - 12.118 ns, 0.095 ns
@@ -520,9 +549,10 @@ above 58 dB means that the noise and distortion may grow by 60% before the row f
      - slack
      - slow, fast Liberty corners
 
-reference_charge is a guard on the break-before-make decode: its bound lies between the
-interlocked decode (0.560 pC) and the decode that made before it broke (0.811 pC), so its margin,
-20.0%, is set by that gap.
+reference_charge is a guard on the break-before-make decode: its bound lay between the
+interlocked decode (0.560 pC on the schematic) and the decode that made before it broke (0.811 pC).
+The drawn cdac's bottom-plate parasitics raise the interlocked decode's figure to 0.783 pC, so the
+row is missed and fails .ci/run (Limits and open points).
 
 
 Column spread
@@ -530,9 +560,11 @@ Column spread
 
 Each converter of a panel draws its own capacitors and its own comparator offset, and the
 difference between columns shows in the image as fixed-pattern stripes. The model treats each of
-100 fixed-seed capacitor draws as one column and gives it an offset drawn from the comparator
-offsets that the model's own mismatch runs measure at the corner (20 fixed seeds, extracted
-comparator). For each column a least-squares line is fitted to the noiseless transfer from -460 to
+100 fixed-seed capacitor draws as one column and gives it a comparator offset from a fixed-seed
+Gaussian draw, standardised so that the 100 offsets have exactly the mean and sigma that the model's
+own mismatch runs measure at the corner (20 fixed seeds, extracted comparator). Offsets are referred
+to the input through the attenuation that the simulated weights of the extracted cdac imply
+(0.718 to 0.795). For each column a least-squares line is fitted to the noiseless transfer from -460 to
 +460 LSB. The offset is the line's input offset in LSB at the converter input, and the gain error
 is its slope less one, in percent of full scale.
 
@@ -546,42 +578,43 @@ is its slope less one, in percent of full scale.
      - ss_hot
      - ff_hot
    * - Offset sigma (LSB)
-     - 0.97
-     - 1.06
-     - 1.01
-     - 0.97
+     - 1.46
+     - 1.51
+     - 1.44
+     - 1.52
    * - Largest offset (LSB)
-     - 3.07
-     - 3.33
-     - 3.16
-     - 3.07
+     - 4.26
+     - 4.38
+     - 4.17
+     - 4.46
    * - Gain error sigma (% of full scale)
      - 0.012
      - 0.012
      - 0.012
      - 0.013
    * - Largest gain error (% of full scale)
-     - 0.065
-     - 0.061
-     - 0.059
-     - 0.069
+     - 0.034
+     - 0.032
+     - 0.030
+     - 0.036
    * - Comparator offset mean, sigma (mV), 20 runs
      - -0.65, 2.58
      - -0.68, 2.81
      - -0.63, 2.67
      - -0.70, 2.55
 
-The offset's effect on SNDR is small: the lowest SNDR of the 20 draws is 0.05 to 0.11 dB higher
+The offset's effect on SNDR is small: the lowest SNDR of the 20 draws is 0 to 0.07 dB higher
 without it.
 
-Column offset is almost all comparator offset, about 1 LSB rms, and is left for the panel's dark-frame
+Column offset is almost all comparator offset, about 1.5 LSB rms, and is left for the panel's dark-frame
 correction, since TAVAC has no trim. The gain spread from the capacitors is two orders of magnitude
 below one LSB at full scale.
 
 Power
 -----
 
-Power at tt, 27 C, 1.8 V and 1 MS/s, averaged over seven conversions of convert_dc (extracted):
+Power at tt, 27 C, 1.8 V and 1 MS/s, averaged over seven conversions of convert_dc (extracted). The
+drawn cdac's wiring adds about 6 uW to VDDA and 0.24 uW to the references against the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -592,15 +625,15 @@ Power at tt, 27 C, 1.8 V and 1 MS/s, averaged over seven conversions of convert_
    * - VDDA: preamplifier (24.4 uA, from bias_startup at tt)
      - 44
    * - VDDA: bias, latch, samplers, DAC decode and their switching
-     - 54
+     - 60
    * - VREFP and VREFN
-     - 0.61
+     - 0.85
    * - VCM
      - 0.02
    * - Total, as the power row counts it
-     - 98.9
+     - 104.6
    * - VDDD: the kit buffers between the controller and the analog blocks
-     - 4.5
+     - 5.4
 
 The specification counts analog blocks only. The controller runs in Icarus in every whole-circuit
 bench, so its own power is not simulated. The flow's Liberty power report gives its cells'
@@ -627,7 +660,7 @@ Power-down current, extracted, in uA:
      - 0.226
      - 0.185
      - 0.194
-     - 0.386
+     - 0.387
    * - VREFP, VREFN, VCM
      - under 0.0001
      - under 0.0001
@@ -637,7 +670,7 @@ Power-down current, extracted, in uA:
      - 0.229
      - 0.186
      - 0.200
-     - 0.710
+     - 0.712
 
 Curves
 ------
@@ -662,7 +695,7 @@ Curves
 
 .. figure:: plots/wakeup.png
 
-   Wake-up of the whole circuit on transistors at tt: PD release at 2 us, the bias node, the
+   Wake-up of the whole circuit on transistors at tt: PD release at 1.2 us, the bias node, the
    sampling phases and DONE, with the code of each conversion in LSB.
 
 .. figure:: plots/preamp_layout.png
@@ -673,23 +706,43 @@ Curves
 
    Latch layout.
 
+.. figure:: plots/cdac_layout.png
+
+   Layout of one cdac side: the MIM array above, the channel and the switch row below.
+
 The plots are drawn by ``make plots`` (tavac/plots.py) from the signoff run named above, and the
 layout pictures by ``make layout-plots``.
 
 Limits and open points
 ----------------------
 
-- The averaging-gain stretch row is missed (0.74 to 0.87 dB against 1.5 dB). The comparator noise,
-  0.085 to 0.108 LSB rms, lies below the noise at which four repeats pay off. In the sweep of
+- The averaging-gain stretch row is missed (0.76 to 0.87 dB against 1.5 dB). The comparator noise,
+  0.086 to 0.109 LSB rms, lies below the noise at which four repeats pay off. In the sweep of
   ``make plots`` at ff_hot the repeats gain 1.52 dB at 0.25 LSB, where the SNDR with the repeats
-  is 59.27 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
+  is 59.20 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
   met. No resizing of the comparator for it has been tried.
 - The largest voltage across a sampler device is VDDA + 0.04 to 0.07 V for under a nanosecond at
   the SAMPLE edges, and up to 0.07 V of it is the overshoot of SAMPLE itself from its kit buffer.
   The kit documents no rating of its 1.8 V devices under $PDK_ROOT that allows it.
-- Only the comparator is drawn. The sampler, the cdac and the bias are schematics with junction
+- reference_charge is missed on the drawn cdac: 0.783 pC from VREFP over one conversion at tt
+  against the own row's 0.7 pC. Each side's bottom plates carry about 100 fF to VSS and 80 fF
+  between each other in the extraction, charged at every move. It fails .ci/run, and no layout
+  change for it has been tried yet.
+- The comparator and the cdac are drawn. The sampler and the bias are schematics with junction
   areas and estimated wire loads. The sampler's four nfets on BOOT need an isolated p-well on CBOT
   inside a deep n-well on CTOP, which its schematic assumes.
+- The converter's benches simulate the cdac's extraction with parallel fingers merged and the
+  couplings between two nets off the signal path moved to ground. Every coupling into TOP, LSBTOP
+  and the bottom plates is kept, and the array alone is judged on Magic's own netlist.
+- Magic extracts no capacitance between the capm plates of neighbouring MIMs and reads metal4 over
+  capm as plate capacitance (see Layout).
+- The model-SNDR stretch row is missed at ff_hot (59.69 dB against 60 dB) with the drawn array's
+  weights, whose largest major-carry error there is 0.10 LSB.
+- No whole run of .ci/run was made of the commit that converts the model with the attenuation
+  that its weights imply; its model figures were recomputed from the simulation logs of the run
+  of bcee25a. The planted faults of signoff/tavac.toml were not run on the drawn cdac in a CI run.
+- ``make transitions`` and ``make crossed`` were not run on the drawn cdac; their results in the
+  README are from the schematic cdac.
 - The input common-mode range VCM +/- 0.15 V is tested by the settling rows at the three common
   modes. The whole circuit half an LSB either side of the major transitions gave the ideal code in
   six cases on this design (tt, ss_hot and ff_hot at VCM, ss_cold at VCM and VCM - 0.15 V, ff_hot
@@ -697,7 +750,7 @@ Limits and open points
   mode was not run.
 - The references and VCM are ideal sources behind 10 ohm in every bench. The charge that the
   arrays draw is given above for the reference buffers that the panel must provide.
-- There is no trim: the column offset of about 1 LSB rms is left to the panel's offset correction.
+- There is no trim: the column offset of about 1.5 LSB rms is left to the panel's offset correction.
 - PD clears DATA, so codes must be read before PD is asserted.
 - The controller's power and leakage are not simulated on transistors. Its Liberty leakage at the
   fast corner is given under Power.

@@ -154,6 +154,70 @@ Slow tail at the top plate after a one-sided DAC step
    half an LSB either side of the 256 and 128 LSB steps, gives 0.12 LSB or less of residue error at
    every corner and common mode. The drift is printed (settle_msb_lsb) and holds no row.
 
+Capacitor DAC layout
+--------------------
+
+Late sample on the drawn bus
+   The SAMPLE_LATE bus runs the whole 130 um switch row, and its wiring adds about 72 fF to the
+   34 fF MIM that sets the late-sample delay. With the 0.42 x 10 um pull-down of the schematic the
+   delay at ss_cold rose from 14.6 to 28.3 ns, against a fall of BOOT in 13.7 ns, which left the
+   bottom plates floating for much of the first DAC settling window. The pull-down is now
+   0.42 x 5.5 um: with 72 fF added, the delay is 15.3 ns at ss_cold, 13.9 ns at tt and 13.8 ns at
+   ff_hot, each after BOOT has fallen (deck runs on the schematic with the wire load added).
+
+Light LSB segment once drawn
+   The first bridge of 3.13 um had been sized for 5 fF on LSBTOP. The extracted layout puts about
+   17 fF there (the reset switches' junctions, 6 fF of wiring to VSS, 1 fF to SAMPLE_LATE and the
+   coupling to VDDA and VCM), and cdac_weights at tt read bit 4's major carry 0.27 LSB high and
+   every carry above it 0.2 to 0.33 LSB high (weight error 0.327 LSB against the 0.25 LSB row).
+   A 3.16 um bridge brought it to 0.086 LSB. Widening the switch fingers then moved the TOP and
+   LSBTOP wires of the reset switches closer, adding 0.3 fF between them, and every carry from
+   bit 4 up fell by 0.2 LSB (0.245 LSB). The bridge is now 3.14 um, which gives 0.084 LSB at tt.
+
+Top plate shorted to LSBTOP
+   The array was first placed at a fixed offset over the switch row. When bit 8's cell grew in a
+   trial of wider switches, the row moved under the array and the TOP run crossed the LSBTOP
+   reset switch, and LVS reported the short. The array's place now follows from the pins: its
+   bit-8 pin stands 2.7 um left of the TOP reset switch.
+
+DAC time constant with the drawn bottom plates
+   cdac_settle at ss_cold gave 0.87 ns on the extracted cdac against 0.63 ns on the schematic.
+   BP8 carries 97 fF of wiring and coupling (31 fF to VSS, 23 fF to BP7 along the bottom-plate
+   tracks), against 9 fF estimated, and the decode nets of bit 8 carry 10 to 17 fF each, which
+   delays the VREFP switch by 0.18 ns. Wider decode devices for bit 8 gave 0.84 ns and switches
+   1.5 times wider 0.79 ns. Neither was kept, because the row holds with 13% margin and the
+   settle rows with more. The figure is 0.87 ns on the decoupled netlist.
+
+Whole-circuit runs on the extracted cdac
+   The first extracted cdac, with fingers of at most 2 um, made every cdac bench about 1.6 to
+   2.1 times slower than on the schematic: convert_dc at ss_cold took 2617 s of analysis and
+   supply_ripple did not finish in 45 minutes while other runs shared the cores. The extra
+   fingers add about five equations each, and the 1600 coupling capacitors of each side fill in
+   the matrix (factor time 2.3 times). Fingers of up to 6 um took 11% off, and the netlist that the
+   converter's benches simulate now merges parallel fingers and moves every coupling between two
+   nets off the signal path to ground, which moved the power-down current by 0.02% and took a
+   further 20% off (wakeup at ss_cold, 300 to 241 s for 5.7 us). Every coupling into TOP, LSBTOP
+   and the bottom plates is kept, and signoff/cdac.toml judges the array on Magic's own netlist.
+
+Reference charge with the drawn bottom plates
+   cdac_charge at tt gives 0.783 pC from VREFP over one conversion on the extracted cdac, against
+   0.560 pC on the schematic and the own row's 0.7 pC, so the row fails. Each side's bottom plates
+   carry about 100 fF to VSS and the substrate and 80 fF between each other, against 34 fF of
+   estimated wire load. The array alone accounts for 67 fF of the coupling between bottom plates
+   and 65 fF to VSS and the substrate: every unit's metal2 track runs under the plates of the
+   units below it to a metal1 bus under the bottom dummy row, and the ten buses run side by side
+   at 0.6 um pitch. A gap of 1.0 um in place of 0.4 um between neighbouring plates took only 6 fF
+   off and was not kept. Shorter tracks (each bit's units brought out to the nearer edge) and a
+   wider bus pitch are the next step; none has been tried.
+
+Whole CI run on the extracted cdac
+   The CI run of bcee25a spent 5058 s on the rows of signoff/tavac.toml alone, run after the two
+   smaller configurations had started beside it, and reached the faults of signoff/tavac.toml
+   86 minutes after it started, against 75 minutes aimed at for the whole run. The thirteen
+   whole-circuit runs take 950 to 2590 s each with eight at a time on 8 cores, so they need two
+   rounds of about 42 minutes. The model bench now runs its simulations side by side, which
+   shortens the faults' tail, and was not timed in a whole run.
+
 Controller and flow
 -------------------
 

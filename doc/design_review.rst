@@ -269,3 +269,120 @@ extracted comparator unless the row says otherwise.
        and measures (tavac/deck.py writes the fixture out in place for the agreement bench, as
        signoff does). Deck titles without colons. A cycle table in the README and the datasheet.
      - The four decks run in the CI run on ce48dd3 with the fixture: convert_dc, supply_ripple and wakeup at four corners and agreement at tt, with the codes and figures of the datasheet.
+
+Review of the drawn comparator and the repairs
+----------------------------------------------
+
+The netlists, layout script, benches, model and documents were read again once the comparator was
+drawn, with operating-point and AC runs of the extracted preamp over 30 kit mismatch samples at
+ss_cold and ss_hot. The rows below are those that the cdac layout resolves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - G1
+     - The model referred the comparator offset to the input through the MIM count (attenuation
+       0.992, where the circuit's differential one is about 0.80), and its 100 column offsets were
+       one Gaussian draw whose sample sigma was 0.88 of the measured one, so the column offset read
+       0.97 to 1.06 LSB.
+     - major
+     - The attenuation is the one that the simulated weights of both extracted cdac sides imply at
+       the corner, with the preamp as their load (benches/cdac_weights.sp, row L1). The 100 column
+       offsets are a standardised draw, whose mean and sigma equal the measured ones exactly.
+     - tests/test_model.py: a known sigma and attenuation give the column sigma within 2%. The
+       model, recomputed from the simulation logs of the CI run of bcee25a: column offset sigma 1.44
+       to 1.52 LSB over 100 columns (the measured 2.55 to 2.81 mV through attenuations of 0.718 to
+       0.795), largest column offset 4.17 to 4.46 LSB, against 0.97 to 1.06 and 3.07 to 3.33 LSB
+       before.
+   * - G2
+     - The model's array left out the junctions on LSBTOP that the bridge was sized for, so it had
+       a 0.15 LSB step at every 32-code boundary that the transistors did not have.
+     - minor
+     - The model's bit weights come from mirrored major-carry runs of both extracted cdac sides at
+       the corner. Mismatch draws scale them by the ratio of the drawn to the nominal array.
+     - tests/test_cdac_weights.py runs the deck on a linear test cdac with 5 fF more on LSBTOP, which
+       moves bit 4's residue by the 0.217 LSB that the hand-solved network gives. The model's weights
+       at tt (CI run of bcee25a) are 256.02, 127.96, 63.97, 32.00, 16.03, 8.01, 4.01, 2.00 and
+       1.00 LSB, so no 32-code step remains, and the model and the transistors give the same eight
+       DC codes at tt.
+
+Review of the cdac layout plan
+------------------------------
+
+The plan's Layout, Model and Signoff sections for the drawn cdac were reviewed by reading, with short
+calculations, before the array was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - L1
+     - Weights from one-sided single-bit steps saturate the preamp pair (bit 8 alone lifts TOP by
+       about 0.28 V), whose lost Miller charge reads as up to 20 LSB of weight, and the termination
+       has no VREFP switch to step.
+     - blocker
+     - Mirrored major-carry runs: bit i to VREFP on the P side and VREFN on the N side, every lower
+       bit to the opposite reference, so both top plates stay within a few LSB of VCM. The weights
+       are built from those residues and the termination is taken as heavy as bit 0. The deck also
+       samples a one-LSB differential step, which is printed as a check of the attenuation.
+     - In the CI run of bcee25a the largest residue is 1.05 LSB and the drift over the measure
+       window under 0.001 LSB. The attenuation that the weights imply (0.718 to 0.795) is what the
+       model converts with, because the tops are back near VCM at every decision. The deck's own
+       one-LSB input step reads 0.2 to 2% lower (2% at ss_cold), which the transistors' end codes
+       do not show, so it is only printed; the first model of that commit converted with it and
+       differed from the transistors by 2 LSB at the end levels at tt. Its cause was not found.
+   * - L2
+     - A weight error "from its binary value" names no reference, and the planned fault (a bit-8
+       route under LSBTOP) would add too little to be seen.
+     - major
+     - cdac_weight_error is the largest error of the mirrored major-carry residues against one LSB,
+       in signoff/cdac.toml. The planted layout fault takes bit 4's bottom plate under the TOP
+       trunk on a 2 um metal2 strap, and its figure was computed on an extraction of a copy
+       before it was planted: 0.54 fF more from BP4 into TOP, about 0.42 LSB.
+     - cdac_weight_error in the CI run: 0.063 to 0.100 LSB at the four corners (largest at
+       ff_hot, bit 6's carry 0.90 LSB). With the planted fault 0.42 to 0.59 LSB, bit 4's carry 1.36
+       to 1.51 LSB, so the fault fails the row at every corner.
+   * - L3
+     - The two circuit faults patched cells/cdac.spice only, which no bench simulates once the cdac
+       has its layout key.
+     - major
+     - Each patches the layout script's size table and the schematic together, with
+       build = "make layout", which also remakes the extracted netlist.
+     - The vrefp fault on a patched copy: DAC time constant 5.2 ns at ss_cold against 0.87 ns. The
+       bridge fault was not run on the drawn cdac. Both were last caught in the CI run of ce48dd3,
+       on the schematic.
+   * - L4
+     - Magic's sky130 tech file has no capacitance rule for capm, so capm-to-capm coupling between
+       TOP and LSBTOP units is not extracted, and metal4 over capm reads as plate capacitance that
+       silicon lacks.
+     - moderate
+     - Every MIM, bridge and termination included, has a metal4 strap over the same share (one sixth)
+       of its capm, and a column of dummy units on VSS separates every TOP capm from every LSBTOP
+       capm. The datasheet states the limitation.
+     - Extracted strap capacitance is 0.82 fF per unit on every bit of both segments (4.1% of a
+       unit), so the ratios hold. layout/cdac_array.py asserts the unit counts and the common
+       centroid of bits 8 to 5.
+   * - L5
+     - Whole-circuit runs were near signoff's 30-minute limit for one run, and extraction adds
+       nodes to every one of them.
+     - moderate
+     - minutes = 60 on the whole-circuit benches, cdac_charge and agreement. One extracted run of
+       each was timed at ss_cold before the CI run. The cdac's netlist in the converter's benches
+       merges parallel fingers and moves couplings between nets off the signal path to ground,
+       and its fingers are up to 6 um wide.
+     - Timed at ss_cold on the first extracted cdac, with 2 um fingers and every coupling kept:
+       convert_dc 2617 s of analysis, supply_ripple over 45 minutes, wakeup 1152 s (the CI run of
+       ce48dd3 gave 1251, 1334 and 532 s). In the CI run of bcee25a, eight at a time on 8 cores:
+       convert_dc 2366 to 2516 s, supply_ripple 2410 to 2588 s, wakeup 954 to 1024 s. The whole CI
+       run is longer than the 75 minutes aimed at (doc/design_notes.rst).

@@ -35,12 +35,12 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         farads_per_um2, shrink_um, _ = model.kit_capacitor(header, "agreement")
         array = model.read_array(netlist, farads_per_um2, shrink_um)
-        _, weights, gain = model.cdac_weights(folder)
+        _, weights, _ = model.cdac_weights(folder)
         volts, codes = transistor_codes(folder, vdd)
     except (KeyError, ValueError, model.ModelError, measure.MeasureError, deck.SimulationError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
-    side = model.simulated_side(weights, gain, array)
+    side = model.simulated_side(weights, model.weighed_gain(weights), array)
     predicted = model.convert(side, side, volts)
     for level, (transistor, behavioural) in enumerate(zip(codes, predicted)):
         print(f"level{level}: {volts[level]:+.4f} V transistors {transistor} model {behavioural}")

@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ AMPLITUDE_DBFS = -1.0
 DRAWS = 20
 COLUMNS = 100
 OFFSET_SEEDS = range(101, 121)
+WORKERS = 4
 OFFSET_DRAW_SEED = 7
 SPAN_LSB = 460
 POINTS_PER_LSB = 8
@@ -354,6 +356,17 @@ def read_weights(log):
     return residues, weights, gain
 
 
+def weighed_gain(weights):
+    """Top-plate volts per volt of input that the weights imply: every bit and the termination over the span.
+
+    At every decision both top plates are back near VCM, so the sampled input is weighed against the bits by
+    the same charge balance as the bits against each other, preamp and junction charge included. The
+    deck's one-LSB step reads 0.2 to 2% lower at the four corners, while the transistors' end codes show
+    no such gain error, so it is only printed beside this one.
+    """
+    return array_lsb(weights) * 2 ** (BITS - 1) / (VREFP - VREFN)
+
+
 def simulated_side(weights, gain, array):
     """The Side of differential weights (volts over the whole reference span, bit 0 first) and an attenuation."""
     return Side(bits=np.asarray(weights, float)[::-1] / (VREFP - VREFN), gain=gain, array=array)
@@ -385,15 +398,25 @@ def offset_figure(log):
     return figure(log, "offset_mv")
 
 
-def comparator_offsets(folder, seeds=OFFSET_SEEDS):
-    """Offsets in mV of the comparator at this corner, one comparator_offset run with mismatch for each seed."""
+def comparator_offset(folder, seed):
+    """Offset in mV of the comparator at this corner, from one comparator_offset run with mismatch."""
     text = deck.body(deck.ROOT / "benches" / "comparator_offset.sp")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    found = []
-    for seed in seeds:
-        log = deck.run(f"comparator_offset_seed{seed}", text, folder, header=mismatch_header(header, seed))
-        found.append(offset_figure(log))
-    return np.array(found)
+    log = deck.run(f"comparator_offset_seed{seed}", text, folder, header=mismatch_header(header, seed))
+    return offset_figure(log)
+
+
+def simulations(folder, seeds=OFFSET_SEEDS, workers=WORKERS):
+    """The cdac weights, the comparator noise and the comparator offsets (mV) of this corner.
+
+    The runs are independent, so they go side by side, one ngspice thread each, which shortens the bench
+    wherever cores are free.
+    """
+    with ThreadPoolExecutor(workers) as pool:
+        weights = pool.submit(cdac_weights, folder)
+        noise = pool.submit(comparator_noise, folder)
+        offsets = [pool.submit(comparator_offset, folder, seed) for seed in seeds]
+        return weights.result(), noise.result(), np.array([offset.result() for offset in offsets])
 
 
 def main():
@@ -404,10 +427,8 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         farads_per_um2, shrink_um, coefficient = kit_capacitor(header, "model")
         array = read_array(netlist, farads_per_um2, shrink_um)
-        residues, weights, gain = cdac_weights(folder)
-        side = simulated_side(weights, gain, array)
-        noise = comparator_noise(folder)
-        offsets_mv = comparator_offsets(folder)
+        (residues, weights, gain), noise, offsets_mv = simulations(folder)
+        side = simulated_side(weights, weighed_gain(weights), array)
         mean_mv, sigma_mv = offsets_mv.mean(), offsets_mv.std(ddof=1)
         offsets = offset_draws(mean_mv * 1e-3, sigma_mv * 1e-3, COLUMNS)
         averaged = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2, offsets=offsets)
@@ -424,9 +445,9 @@ def main():
         print(f"weight{bit}_lsb = {weights[bit] / lsb:.6g}")
     print(f"weight_error_lsb = {weight_error_lsb(residues):.4g}")
     print(f"attenuation = {gain:.5g}")
-    print(f"attenuation_from_weights = {lsb * 2 ** (BITS - 1) / (VREFP - VREFN):.5g}")
+    print(f"attenuation_from_weights = {weighed_gain(weights):.5g}")
 
-    lsb_mv = 1e3 * LSB * gain
+    lsb_mv = 1e3 * LSB * weighed_gain(weights)
     print(f"noise_lsb = {noise:.4g}")
     print(f"offset_mean_mv = {mean_mv:.4g}")
     print(f"offset_sigma_mv = {sigma_mv:.4g}")

@@ -39,8 +39,8 @@ class ModelCorner:
         weights_log = folder / "cdac_weights.log"
         if not weights_log.is_file():
             raise PlotError(f"{weights_log} is missing")
-        _, weights, gain = model.read_weights(weights_log.read_text())
-        self.side = model.simulated_side(weights, gain, array)
+        _, weights, _ = model.read_weights(weights_log.read_text())
+        self.side = model.simulated_side(weights, model.weighed_gain(weights), array)
         self.temperature = float(re.search(r"(?m)^\.temp\s+(\S+)", header)[1]) + 273.15
         offsets_mv = [model.offset_figure(path.read_text())
                       for path in sorted(folder.glob("comparator_offset_seed*.log"))]

@@ -137,3 +137,11 @@ def test_extra_capacitance_on_lsbtop_moves_the_32_code_carry(tmp_path, monkeypat
     assert measured_lsb[3] == pytest.approx(expected_lsb[3], abs=0.005)
     assert model.weight_error_lsb(residues) == pytest.approx(expected_lsb[4], rel=0.02)
     assert gain == pytest.approx(model.array_lsb(weights) * 512 / (model.VREFP - model.VREFN), rel=1e-3)
+
+
+def test_the_weighed_gain_is_the_array_gain_and_scales_with_the_weights():
+    array = model.ideal_array(node_parasitic=3e-15)
+    weights = (model.VREFP - model.VREFN) * array.bits[::-1]
+    # the ideal array's termination weighs as much as bit 0 at the top, as the deck assumes
+    assert model.weighed_gain(weights) == pytest.approx(array.gain, rel=1e-9)
+    assert model.weighed_gain(2 * weights) == pytest.approx(2 * array.gain, rel=1e-9)

@@ -8,8 +8,8 @@ fractional bits and the comparator's noise is averaged down instead of being pai
 power.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices. The comparator
-(preamplifier and StrongARM latch) is also drawn, by a short gdstk script, and every bench
-simulates its extracted netlist in place of its schematic. The SAR controller is
+(preamplifier and StrongARM latch) and the capacitor DAC are also drawn, by short gdstk scripts,
+and every bench simulates their extracted netlists in place of their schematics. The SAR controller is
 synthesisable SystemVerilog, which runs inside ngspice through d_cosim and Icarus Verilog in every
 whole-circuit bench, and which goes through the stock OpenROAD flow on sky130hd.
 
@@ -64,70 +64,89 @@ common mode was not run.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the timing, the operating conditions,
 the characteristics over the four corners, power, column spread, curves and open points. Its
-figures, and those below, are from one `bash .ci/run` on a clean clone of commit ce48dd3 (signoff
-1.6c, SIGNOFF PASS for signoff/comparator.toml and signoff/tavac.toml, 53 minutes 50 seconds of
-wall time on 8 cores). A second run on a clean clone of 9f08c4e, which adds the datasheet, its
-plots and their script, also ended SIGNOFF PASS on both (67 minutes, with other simulations sharing
-the cores for half of it). "Extracted" means the comparator's extracted netlist with the other blocks
-on their schematics; every bench of signoff/tavac.toml runs that way, although signoff's own table
-calls such a run "schematic" because most of its cells are. Model figures come from the behavioural
+figures, and those below, are from one `bash .ci/run` on a clean clone of commit bcee25a (signoff
+1.6c), beside a copy of ../shared and with an empty HOME. signoff/cdac.toml and
+signoff/comparator.toml ended SIGNOFF PASS, their faults caught. signoff/tavac.toml measured every
+row, and two failed: reference_charge, which the drawn cdac misses (0.783 pC against the own row's
+0.7 pC, see Open points), and model_agreement, which was stopped once its transistor half (the
+convert_dc run at tt) was known to disagree with that commit's model by 2 LSB at the end levels.
+That model converted with the deck's one-LSB input-step attenuation, which reads 0.4% low at tt.
+The model now converts with the attenuation that its simulated weights imply, and its figures
+below, the agreement among them, were recomputed by the model's own code from that run's
+simulation logs, with no simulation changed. So .ci/run is not green on this design: the
+reference_charge row fails it. The run was stopped during the faults of signoff/tavac.toml.
+
+"Extracted" means the extracted comparator and cdac, with the sampler and the bias on their
+schematics; every bench of signoff/tavac.toml runs that way, although signoff's own table calls
+such a run "schematic" because some of its cells are. Model figures come from the behavioural
 model, which takes its parameters from block simulations at the same corner. The comparator noise
 is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | dc_transfer_tt: eight DC levels, error from the end-point line | 2 LSB | 0.571 LSB | tt | extracted |
-| dc_transfer: the same at every corner | 2 LSB | 0.571 LSB (0.570 to 0.571) | tt | extracted |
-| power: VDDA and the charge from the references, 1 MS/s | 0.5 mW | 0.099 mW | tt | extracted |
+| dc_transfer: the same at every corner | 2 LSB | 0.573 LSB (0.571 to 0.573) | ss_hot | extracted |
+| power: VDDA and the charge from the references, 1 MS/s | 0.5 mW | 0.105 mW | tt | extracted |
 | comparator_offset_extracted (signoff/comparator.toml): sigma of 30 fixed-seed samples | 4 mV | 2.26 mV | ss_cold | extracted |
 | comparator_offset: the same row in signoff/tavac.toml | 4 mV | 2.26 mV | ss_cold | extracted |
-| comparator_noise: input-referred, estimated from .noise | 0.35 LSB rms | 0.101 LSB rms | ss_hot | extracted |
+| comparator_noise: input-referred, estimated from .noise | 0.35 LSB rms | 0.103 LSB rms | ss_hot | extracted |
 | supply_ripple: mid-scale code movement, 50 mVpp at 4.1 MHz | 2 LSB | 0 LSB at every corner | all | extracted |
 | wakeup: PD release to the first conversion within 2 LSB | 2 us | 1.401 us at every corner | all | extracted |
-| powerdown_current: sum over VDDA, VDDD, VREFP, VREFN and VCM with PD high | 2 uA | 0.71 uA | ff_hot | extracted |
+| powerdown_current: analog blocks and the kit buffers with PD high | 2 uA | 0.71 uA | ff_hot | extracted |
 | bias_startup: PD release or slow supply ramp, to 5% | 1 us | 0.047 us (0.025 to 0.047) | ss_cold | schematic |
-| sndr: lowest of 20 capacitor draws, -1 dBFS, four repeats, comparator offset | 58 dB | 60.03 dB (60.03 to 60.41) | ff_hot | model |
-| sndr_stretch | 60 dB | 60.03 dB, met | ff_hot | model |
-| averaging_gain: four repeats over a single decision | 1.5 dB (stretch) | 0.74 dB (0.74 to 0.87), missed | ss_cold | model |
+| sndr: lowest of 20 capacitor draws, -1 dBFS, four repeats, comparator offset | 58 dB | 59.69 dB (59.69 to 60.22) | ff_hot | model |
+| sndr_stretch | 60 dB | 59.69 dB, missed | ff_hot | model |
+| averaging_gain: four repeats over a single decision | 1.5 dB (stretch) | 0.76 dB (0.76 to 0.87), missed | ss_cold | model |
 | model_agreement: model against transistors, eight DC codes | 1 LSB | 0 LSB (all eight codes equal) | tt | model and extracted |
 | logic_bench: self-checking bench around a model of the analog side | 0 failures | 0 | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 bits | 0 | | RTL in Icarus |
 | flow_routing: sky130hd stock flow | 0 violations | 0 | | routed layout |
 | flow_setup: worst of the slow and fast Liberty corners, 5% derate | 0 ns | 12.118 ns | slow | routed layout |
 | flow_hold: as above | 0 ns | 0.095 ns | fast | routed layout |
-| dc_end_codes (own row): end codes against their ideal codes | 4 LSB | 0.302 LSB | ss_hot | extracted |
+| cdac_weight_error (signoff/cdac.toml): largest major-carry error of the array alone | 0.25 LSB | 0.100 LSB (0.063 to 0.100) | ff_hot | extracted cdac |
+| dc_end_codes (own row): end codes against their ideal codes | 4 LSB | 0.302 LSB | tt | extracted |
 | ripple_quiet_code (own row): quiet mid-scale code against ideal | 4 LSB | 0.001 LSB | all | extracted |
 | wakeup_first_code (own row): first code after PD release against the settled code | 2 LSB | 0 LSB | all | extracted |
 | wakeup_settled_code (own row): settled mid-scale code against ideal | 4 LSB | 0.001 LSB | all | extracted |
 | bias_startup_holdoff (own row): bias start-up within the 7-cycle hold-off | 0.5 us | 0.047 us | ss_cold | schematic |
 | settle_decisions (own row): wrong decisions half an LSB from the 256 and 128 LSB steps, input common mode VCM and VCM +/- 0.15 V | 0 | 0 in all nine cases | ss_cold, ss_hot, ff_hot | extracted |
 | settle_easy_decisions (own row): wrong decisions on the large residues around those steps | 0 | 0 in all nine cases | ss_cold, ss_hot, ff_hot | extracted |
-| residue_256 (own row): residue error at the latch after the 256 LSB step, referred to the input | 0.25 LSB | 0.100 LSB (0.007 to 0.100) | ff_hot, VCM - 0.15 V | extracted |
-| residue_128 (own row): the same after the 128 LSB step | 0.25 LSB | 0.122 LSB (0.005 to 0.122) | ff_hot, VCM - 0.15 V | extracted |
+| residue_256 (own row): residue error at the latch after the 256 LSB step, referred to the input | 0.25 LSB | 0.099 LSB (0.002 to 0.099) | ff_hot, VCM - 0.15 V | extracted |
+| residue_128 (own row): the same after the 128 LSB step | 0.25 LSB | 0.081 LSB (0.005 to 0.081) | ss_cold, VCM + 0.15 V | extracted |
 | preamp_gain_range (own row): gain at top-plate common mode 0.76 and 1.04 V against 0.9 V | 20% | 4.2% (0.3 to 4.2) | ss_cold | extracted |
 | preamp_bandwidth_range (own row): 3 dB bandwidth, the same way | 20% | 6.9% (2.8 to 6.9) | ss_cold | extracted |
-| dac_time_constant (own row): one cdac side after the 256 LSB step | 1 ns | 0.63 ns (0.38 to 0.63) | ss_cold | extracted |
-| tracking_time_constant (own row): MSB capacitors after a full-scale input step | 10 ns | 1.39 ns (0.61 to 1.39) | ss_cold | schematic |
-| reference_charge (own row): charge from VREFP over one conversion | 0.7 pC | 0.560 pC | tt | extracted |
+| dac_time_constant (own row): one cdac side after the 256 LSB step | 1 ns | 0.87 ns (0.52 to 0.87) | ss_cold | extracted |
+| tracking_time_constant (own row): MSB capacitors after a full-scale input step | 10 ns | 1.96 ns (0.68 to 1.96) | ss_cold | extracted |
+| reference_charge (own row): charge from VREFP over one conversion | 0.7 pC | 0.783 pC, missed | tt | extracted |
 
-The thinnest margin of a locked row is the wake-up time, 30%; the datasheet lists every row's
-margin. Four planted faults are each caught: in signoff/tavac.toml the logic's data load on the
-last repeat, a one-unit bridge capacitor and bit 8's VREFP switch at one unit's width, and in
-signoff/comparator.toml a latch cross-coupled gate wired to the wrong side.
+The thinnest margin of a locked row is the wake-up time, 30%, and of a met own row the DAC time
+constant, 13%. The powerdown_current row counts the analog blocks and the kit buffers between the
+controller and the circuit, as the specification counts power; the controller runs in Icarus, and
+its cells' Liberty leakage at the fast corner, 2.7 uA from VDDD, is given beside it in the
+datasheet. Five planted faults are listed: in signoff/tavac.toml the logic's data load on the last repeat, a
+one-unit bridge capacitor and bit 8's VREFP switch at one unit's width (the last two drawn in the
+layout's size table and the schematic together), in signoff/comparator.toml a latch cross-coupled
+gate wired to the wrong side, and in signoff/cdac.toml a bottom-plate route under the TOP trunk. The
+CI run of bcee25a caught the latter two (cdac_weight_error 0.42 to 0.59 LSB with the route). The
+three of signoff/tavac.toml were last caught in the CI run of ce48dd3, before the cdac was drawn;
+on the drawn cdac the VREFP fault gave a DAC time constant of 5.2 ns at ss_cold in a single
+`signoff sim` of a patched copy, and the bridge fault was not run.
 
-Analysis seconds of each whole-circuit ngspice run in the CI run, from its own `rusage time`
-(one thread a run, runs side by side on 8 cores):
+Analysis seconds of each whole-circuit ngspice run in the CI run of bcee25a, from its own
+`rusage time` (one thread a run, eight runs side by side on 8 cores), against about 1200 to 1360 s
+for convert_dc and supply_ripple with the cdac on its schematic:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| convert_dc (8.9 us) | 1224 | 1251 | 1184 | 1258 |
-| supply_ripple (9.9 us) | 1357 | 1334 | 1362 | 1301 |
-| wakeup (5.7 us) | 538 | 532 | 461 | 502 |
+| convert_dc (8.9 us) | 2516 | 2388 | 2366 | 2376 |
+| supply_ripple (9.9 us) | 2588 | 2462 | 2410 | 2443 |
+| wakeup (4.9 us) | 1024 | 996 | 954 | 989 |
 
-agreement at tt took 841 s and cdac_charge at tt 447 s. The model bench makes 20 comparator_offset
-runs and one comparator_noise run at each corner, about 6 minutes of one core.
+The model bench runs the cdac_weights deck, the comparator_noise deck and 20 comparator_offset
+runs at each corner, side by side on up to four cores. The whole CI run takes longer than the 75
+minutes aimed at (doc/design_notes.rst).
 
-## Comparator layout
+## Layout
 
 layout/comparator.py draws the two cells with gdstk from one table of device sizes and one short
 floorplan per cell, and `make layout` writes build/gds/preamp.gds and build/gds/latch.gds. The
@@ -144,8 +163,28 @@ each cell, and every port is labelled on met1 in the top cell.
 |---|---|---|---|---|
 | preamp | 594.6 um2 | 81.3 fF | no violation | 9 devices and 7 ports match |
 | latch | 567.5 um2 | 126.5 fF | no violation | 23 devices and 7 ports match |
+| cdac (one side) | 11971 um2 | 1374 fF | no violation | 316 devices and 151 nets match |
 
 ![preamp layout](doc/plots/preamp_layout.png) ![latch layout](doc/plots/latch_layout.png)
+
+layout/cdac.py draws one cdac side, which cells/tavac.spice instances twice: the MIM array of
+layout/cdac_array.py (47 units of 3 x 3 um and the 3.14 um bridge in one grid with a ring of 42
+dummies, bits 8 to 5 about the top segment's centre, the LSB segment in its own block behind a
+column of dummies, the same metal4 strap share on every MIM) over the switch row of
+layout/cdac_switches.py (the nine bit cells drawn by one function from a width table that repeats
+the xbit lines of cells/cdac.spice, and a cell of the common devices), joined by a channel of metal3
+tracks that neither TOP nor LSBTOP crosses. cells/cdac.spice writes one bit as the subcircuit
+cdac_bit with its widths as parameters. The datasheet describes the matching and the limits of
+Magic's MIM extraction.
+
+![cdac layout](doc/plots/cdac_layout.png)
+
+signoff/cdac.toml (kind analog) holds the DRC, LVS and extraction of the cdac, the row
+cdac_weight_error on Magic's netlist of the array and a layout fault. The converter's benches in
+signoff/tavac.toml simulate the same extraction with its parallel fingers merged and the couplings
+between two nets off the signal path moved to ground (layout/decouple.py, made by `make layout`),
+which takes a fifth off every whole-circuit run. Every coupling into TOP, LSBTOP and the bottom
+plates is kept.
 
 The pictures are drawn by `make layout-plots`. signoff/comparator.toml (kind analog) holds the
 DRC, LVS and extraction of both cells, the offset row on the extracted comparator and a layout
@@ -195,7 +234,7 @@ comparator_settle is longest at ss_cold_low_rc, 3.8 ns of the 25 ns half cycle.
 
 ## Open points
 
-- The averaging-gain stretch row is missed (0.74 to 0.87 dB against 1.5 dB), because the offset
+- The averaging-gain stretch row is missed (0.76 to 0.87 dB against 1.5 dB), because the offset
   sizing leaves the comparator quieter than the noise at which four repeats pay off. At the noise
   where they would gain 1.5 dB the SNDR with the repeats falls below the 60 dB stretch row. No
   resizing for it has been tried, so no attempt is recorded.
@@ -204,6 +243,17 @@ comparator_settle is longest at ss_cold_low_rc, 3.8 ns of the 25 ns half cycle.
   own overshoot from its kit buffer.
 - The controller's leakage (5.3 uW at the fast Liberty corner) is not simulated on transistors.
 - A separate op check of cells/tavac.spice was not run.
+- reference_charge is missed on the drawn cdac: 0.783 pC from VREFP over one conversion at tt
+  against the own row's 0.7 pC (0.560 pC on the schematic). Each side's bottom plates carry about
+  100 fF to VSS and 80 fF between each other in the extraction, which the references now charge
+  at every move. The row was met before, so it fails .ci/run; no layout change for it has been
+  tried yet.
+- The model-SNDR stretch row is missed at ff_hot (59.69 dB against 60 dB) with the drawn array's
+  weights. It was met at 60.03 dB when the weights were counted from the schematic's capacitors.
+- No whole run of .ci/run was made of the commit that carries the model's gain repair, and the
+  faults of signoff/tavac.toml were not run on the drawn cdac in a CI run (see Results).
+- `make transitions` and `make crossed` were not run on the drawn cdac; the results below are
+  from the schematic cdac.
 
 ## Using it
 
@@ -216,12 +266,14 @@ fault of the specification that is not met or not built yet.
 Two commands do everything on a fresh machine with the kit and tools in place. Each first installs
 the pinned Python packages of requirements.txt.
 
-    make signoff    # build the controller and the comparator layout, then signoff run on every configuration in signoff/
+    make signoff    # build the controller and the layouts, then signoff run on every configuration in signoff/
     make test       # pytest of the measurements, the model, the plots and the deck reader
 
 .ci/run installs the apt packages it needs, checks that the tools are present, and runs `make test`
-and `make signoff`, printing signoff/pending between them. `make layout` writes the comparator's
-GDS, `make layout-plots` redraws its pictures, `make plots` draws the datasheet's plots from the last
+and `make signoff`, printing signoff/pending between them. `make signoff` runs the configurations
+side by side and prints each one's log when all have finished. `make layout` writes the GDS of
+the comparator and the cdac and the cdac's netlist for the converter's benches, `make layout-plots`
+redraws their pictures, `make plots` draws the datasheet's plots from the last
 `signoff run` (RUN=folder for another), `make transitions` converts the whole circuit half an LSB
 either side of the major transitions at three input common modes and four corners, and
 `make crossed` runs the block benches at seven crossed corners.
@@ -237,9 +289,9 @@ Python 3 with NumPy, pytest, gdstk and Matplotlib (pinned in requirements.txt).
 | cells/ | one subcircuit a file: sampler, cdac, preamp, latch, bias, and the top level tavac; cells/tables/ holds the sizing decks and their results |
 | rtl/ | tavac_control.sv, its self-checking bench and its reset test |
 | benches/ | ngspice decks, one for each row and for the review's settling checks; whole_circuit.inc is the fixture of the four whole-circuit decks; crossed/ holds the configuration of the crossed corners |
-| layout/ | the gdstk script of the comparator and the script that draws its pictures |
+| layout/ | the gdstk scripts of the comparator and the cdac (cdac.py places cdac_array.py's MIM array over cdac_switches.py's switch row), decouple.py for the cdac netlist of the converter's benches, and the script that draws the pictures |
 | tavac/ | Python: bench measurements, the behavioural model, model against transistors, the datasheet plots |
 | flow/ | the OpenROAD flow script, configuration and constraints |
-| signoff/ | tavac.toml, comparator.toml, the copied limits, the pending list |
+| signoff/ | tavac.toml, comparator.toml, cdac.toml, the copied limits, the pending list |
 | tests/ | pytest tests, cases/ (inputs written here), faults/ (planted test bugs) |
 | doc/ | datasheet, design review, design notes, plots/ (datasheet curves and layout pictures, drawn by `make plots` and `make layout-plots`) |

@@ -98,7 +98,7 @@ xct LSBTOP BPT sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
 xbridge TOP LSBTOP sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14 m=1 mult=1
 
 * bit switches
-* the large bits get wider decode devices, to keep their switch gates' edges under 1 ns at ss_cold
+* decode widths scale with the switches that they drive, down to 0.42 um
 xbit8 BP8 HI8 LO8 SAMPLE_LATE BOOT VIN VREFP VREFN VCM VDDA VSS cdac_bit
 + wup=2 wsel=4 wlate=2 wcmb=8 wrpb=3 wrnb=1.5 wrngp=4 wrngn=2 win=6.72 wrp=9.6 wrn=6.72 wcm=24
 xbit7 BP7 HI7 LO7 SAMPLE_LATE BOOT VIN VREFP VREFN VCM VDDA VSS cdac_bit

@@ -93,9 +93,10 @@ xc2 LSBTOP BP2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=4 mult=4
 xc1 LSBTOP BP1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2 mult=2
 xc0 LSBTOP BP0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
 xct LSBTOP BPT sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
-* 3.14x3.14 um, 21.78 fF: with the 1.5 fF that the drawn TOP and LSBTOP wires add it makes (16u + 17 fF)/15,
-* so the LSB segment weighs 1u with the junctions, wiring and coupling that load the LSB-segment node
-xbridge TOP LSBTOP sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14 m=1 mult=1
+* 3.10x3.10 um, 21.3 fF, about (16u + LSB-node load)/15, so that the LSB segment weighs 1u with the junctions,
+* wiring and coupling that load the LSB-segment node; trimmed on the extracted array, where the mirrored major
+* carries of bits 4 to 8 read 0.88 to 1.03 LSB at tt (3.06 um reads 1.20 to 1.35)
+xbridge TOP LSBTOP sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10 m=1 mult=1
 
 * bit switches
 * decode widths scale with the switches that they drive, down to 0.42 um

@@ -58,13 +58,18 @@ Layout
 
 The cdac is drawn by layout/cdac.py (gdstk) as one side, which the top level instances twice. Its
 47 units and the bridge sit in one array of 3 x 3 um MIMs at a pitch of 5.5 x 4.9 um with a ring of
-42 dummy units on VSS. The top segment (bits 8 to 4 and the bridge) fills a block of 4 x 8 sites, in
-which bits 8 to 5 are each placed about the block's centre. The LSB segment (bits 3 to 0 and the
-termination) fills a block of 4 x 4 sites of its own, and a column of dummies separates every TOP
-capm from every LSBTOP capm. Every MIM, the bridge and the termination included, has a metal4 strap
-over the same share of its capm. The bottom plates leave on metal2 under their own metal3 plates,
-so no bottom-plate wire runs under a TOP or LSBTOP strap in a gap, and a metal3 VSS shield lies
-under the TOP run to the reset switch.
+42 dummy units on VSS. The top segment (bits 8 to 4 and the bridge) fills a block of 4 x 8 sites.
+Bits 8 and 7 fill whole columns about its centre, and bits 6, 5 and 4 share the two middle columns
+with the bridge, each of bits 8 to 5 about the block's centre in both directions. The LSB segment
+(bits 3 to 0 and the termination) fills a block of 4 x 4 sites of its own in the same way, and a
+column of dummies separates every TOP capm from every LSBTOP capm. The plates of one bit that
+follow each other up a column join on metal3, so one metal2 track leaves each run of plates, and
+only the tracks of the middle columns pass under a plate of another bit: a coupling between two
+bottom plates draws charge from the references at every decision (cdac_charge). Every MIM, the
+bridge and the termination included, has a metal4 strap over the same share of its capm. No
+bottom-plate wire runs under a TOP or LSBTOP strap, the bridge's link to LSBTOP runs in the lane
+above it, where no bottom plate is joined, and a metal3 VSS shield lies under the TOP run to the
+reset switch.
 
 The nine bit switch cells are drawn by one function from a width table, in a row below the array,
 with the sample complements, the late-sample delay, the top-plate reset switches and the

@@ -200,23 +200,57 @@ Whole-circuit runs on the extracted cdac
    and the bottom plates is kept, and signoff/cdac.toml judges the array on Magic's own netlist.
 
 Reference charge with the drawn bottom plates
-   cdac_charge at tt gives 0.783 pC from VREFP over one conversion on the extracted cdac, against
-   0.560 pC on the schematic and the own row's 0.7 pC, so the row fails. Each side's bottom plates
-   carry about 100 fF to VSS and the substrate and 80 fF between each other, against 34 fF of
-   estimated wire load. The array alone accounts for 67 fF of the coupling between bottom plates
-   and 65 fF to VSS and the substrate: every unit's metal2 track runs under the plates of the
-   units below it to a metal1 bus under the bottom dummy row, and the ten buses run side by side
-   at 0.6 um pitch. A gap of 1.0 um in place of 0.4 um between neighbouring plates took only 6 fF
-   off and was not kept. Shorter tracks (each bit's units brought out to the nearer edge) and a
-   wider bus pitch are the next step; none has been tried.
+   cdac_charge at tt gave 0.783 pC from VREFP over one conversion on the first extracted cdac,
+   against 0.560 pC on the schematic and the own row's 0.7 pC. Each side's bottom plates carried
+   about 100 fF to VSS and the substrate and 80 fF between each other: every unit's metal2 track ran
+   under the plates of the units below it to a metal1 bus under the bottom dummy row, and the ten
+   buses ran side by side at 0.6 um pitch. Two runs of cdac_charge at tt on edited copies of that
+   netlist gave the price of each: without the couplings between bottom plates 0.666 pC, without
+   those to VSS 0.723 pC, so a femtofarad between two bottom plates costs about 1.5 fC a conversion
+   and one to a quiet net about 0.6 fC. Charge through a coupling between two bits that move to
+   opposite references comes from VREFP twice.
+
+   Attempt 1, a gap of 1.0 um in place of 0.4 um between neighbouring plates of that floorplan, took
+   6 fF off in Magic's extraction of the array and was not simulated.
+
+   Attempt 2 fills whole columns with one bit where it can: bits 8 and 7 in columns about the
+   centre, bits 6, 5 and 4 with the bridge in the two edge columns, and the same in the LSB
+   segment. The plates of one bit that follow each other up a column join on metal3 across the lane
+   between them, so one track leaves each run, and tracks (0.3 um at 1.2 um pitch), buses (0.9 um
+   pitch) and the plate gap (1.0 um) were widened. The coupling between bottom plates fell from 79
+   to 36 fF a side and cdac_charge gave 0.708 pC at tt: still missed.
+
+   Attempt 3 moves the shared columns to the middle of each segment, which shortens the buses of
+   bits 6 to 4 and 2 to 0, lays the short buses between the long ones, orders the channel's tracks
+   so that each runs the shortest length beside the one above it, takes the bridge's link to LSBTOP
+   through the lane above it, where no bottom plate is joined (it had passed over bits 7 and 8,
+   1.4 fF into LSBTOP), and widens the plate gap to 1.4 um. The coupling between bottom plates is
+   now 23 fF a side and that to quiet nets 127 fF (139 fF before). An empty track beside every
+   bottom-plate track in the switch cells was tried on the way and took nothing off, so it was not
+   kept. cdac_charge at tt gave 0.690 pC with those tracks and the 3.14 um bridge of the first
+   array, and 0.689 pC on the cell as drawn: met, with 1.6% to spare. The bridge is now 3.10 um (cdac_weights at tt read the carries of bits 4 to 8
+   0.58 to 0.74 LSB with 3.14 um, 1.20 to 1.35 LSB with 3.06 um and 0.88 to 1.03 LSB with
+   3.10 um).
 
 Whole CI run on the extracted cdac
-   The CI run of bcee25a spent 5058 s on the rows of signoff/tavac.toml alone, run after the two
-   smaller configurations had started beside it, and reached the faults of signoff/tavac.toml
-   86 minutes after it started, against 75 minutes aimed at for the whole run. The thirteen
-   whole-circuit runs take 950 to 2590 s each with eight at a time on 8 cores, so they need two
-   rounds of about 42 minutes. The model bench now runs its simulations side by side, which
-   shortens the faults' tail, and was not timed in a whole run.
+   The CI run of e706350 spent 6041 s on the rows of signoff/tavac.toml and 6541 s in all, against
+   75 minutes aimed at for the whole run. The run folders of the clean-clone run of bcee25a show the
+   order: the four convert_dc runs start at once and take 2378 to 2527 s, supply_ripple follows 450 s
+   later (2416 to 2592 s), and agreement, itself a whole-circuit run, starts only when those end,
+   about 3360 s in. With eight runs
+   side by side on the 8 cores each whole-circuit run takes about twice as long as alone.
+
+   Three ways to cheapen a run were timed on the first 2.9 us of convert_dc at tt, three or four runs
+   side by side. A maximum step of 5 or 10 ns in place of the 1 ns of .tran took nothing off
+   (722 and 704 s against 707 s); the step is set by the edges. Merging the MIM units of one bit
+   into one instance with the cell's new array took 2% off (795 against 811 s), and the schematic
+   cdac took 668 s, of which 408 s load the devices and 147 s factor the matrix (209 s extracted).
+   ngspice's default relative tolerance of 1e-3 in place of 1e-4 took 47% off (425 s), but reruns
+   of three whole-circuit runs of the clean-clone run of bcee25a at 1e-3 did not give the same
+   figures: convert_dc at ss_cold moved its line error from 0.572 to 0.605 LSB and its end error from 0.224 to
+   0.291 LSB, and wakeup at ff_hot its power-down current from 0.712 to 0.685 uA (supply_ripple at
+   ss_hot and the wake time were unchanged). The runs stay at 1e-4, and the whole run stays over
+   the 75 minutes.
 
 Controller and flow
 -------------------

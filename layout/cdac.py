@@ -11,9 +11,10 @@ FLOOR = {
     # the array's bit-8 pin this far left of the TOP reset switch, which puts its LSBTOP pin near the
     # LSBTOP reset switch, so that no bottom-plate track crosses TOP or LSBTOP
     "clearance": 2.7,
-    "channel": 12.0,
+    # tracks 1.4 um apart, for little coupling between bottom plates, and room for ten of them
+    "channel": 18.0,
     "wire": 0.4,
-    "track_pitch": 0.8,
+    "track_pitch": 1.4,
     # metal3 at least 1.34 um below the lowest capm, which sits 0.45 um above the array's edge
     "shield": (-2.4, -0.9),
     "top_run": -1.65,
@@ -49,6 +50,12 @@ def vertical(cell, layer, x, y0, y1):
     box(cell, layer, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
 
 
+def beside(net, other, array_x, switch_x):
+    low = max(min(array_x[net], switch_x[net]), min(array_x[other], switch_x[other]))
+    high = min(max(array_x[net], switch_x[net]), max(array_x[other], switch_x[other]))
+    return max(0.0, high - low)
+
+
 def track_order(array_x, switch_x):
     """Bottom-plate nets from the highest track down.
 
@@ -63,7 +70,8 @@ def track_order(array_x, switch_x):
                  and not any(net in below[other] for other in BOTTOM_PLATES if other not in order)]
         if not ready:
             raise ValueError("the bottom-plate tracks have a cyclic column conflict")
-        order.append(ready[0])
+        # of those, the one that runs for the shortest length beside the track above it
+        order.append(min(ready, key=lambda net: beside(net, order[-1], array_x, switch_x) if order else 0))
     return order
 
 

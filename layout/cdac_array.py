@@ -5,39 +5,45 @@ from comparator import LAYER, box, cut, snap
 # sizes in um
 ARRAY = {
     "unit": 3.0,
-    "bridge": 3.14,
+    "bridge": 3.10,
     "units": {"BP8": 16, "BP7": 8, "BP6": 4, "BP5": 2, "BP4": 1, "BP3": 8, "BP2": 4, "BP1": 2, "BP0": 1, "BPT": 1},
     "pitch_x": 5.5,
     "pitch_y": 4.9,
-    # active bottom plates come within 0.4 um of each other (the spacing of metal3 wider than 3 um),
-    # which keeps the straps between them over metal3 rather than the substrate
-    "gap": 0.4,
+    # 1.4 um between the columns of bottom plates, where bits face each other (1.0 um couples 1.4 fF more
+    # between bottom plates in the array)
+    "gap": 1.4,
     "surround": 0.14,
     # metal3 below every capm, for the via2 of a bit or the via3 of a dummy
     "tab": 0.45,
     # met4 over capm reads as plate capacitance in Magic, so every strap covers the same share of its capm
     "strap": 0.5 / 3,
-    "track": 0.4,
-    "track_pitch": 0.7,
+    # narrow tracks and buses, well apart, for little coupling between bottom plates
+    "track": 0.3,
+    "track_pitch": 1.2,
     "bus": 0.3,
-    "bus_pitch": 0.6,
+    "bus_pitch": 0.9,
     "trunk": 0.4,
     # the TOP trunk runs outside the ring, left of the first dummy column
     "margin": 0.7,
 }
 
 # top row first; a digit is a bit, B the bridge, T the termination
-MSB_FLOOR = ["7 8 6 8 7 8 8 B",
-             "8 7 8 6 5 8 7 8",
-             "8 7 8 5 6 8 7 8",
-             "4 8 8 7 8 6 8 7"]
-LSB_FLOOR = ["3 2 1 3",
-             "2 3 3 0",
-             "T 3 3 2",
-             "3 1 2 3"]
+# each bit fills whole columns where it can, so that its plates join on metal3 and one track leaves a run:
+# a track under the plate of another bit couples the two bottom plates, and the charge that moves through
+# such a coupling at every decision comes from the references. Bits 8 and 7 take whole columns about the
+# centre; bits 6, 5 and 4 share the two middle columns with the bridge, each about the centre in both
+# directions, which keeps their buses short.
+MSB_FLOOR = ["8 8 7 6 B 7 8 8",
+             "8 8 7 6 5 7 8 8",
+             "8 8 7 5 6 7 8 8",
+             "8 8 7 4 6 7 8 8"]
+LSB_FLOOR = ["3 2 T 3",
+             "3 2 1 3",
+             "3 1 2 3",
+             "3 0 2 3"]
 
 # bottom-plate pins in columns of the grid, between the tracks of two columns or under a dummy column
-PINS = {"BP4": 0.5, "BP5": 2.5, "BP6": 4.5, "BP7": 6.5, "BP8": 8.5,
+PINS = {"BP4": 3.5, "BP5": 4.5, "BP6": 5.5, "BP7": 6.5, "BP8": 8.5,
         "BPT": 10.5, "BP0": 11.5, "BP1": 12.5, "BP2": 13.5, "BP3": 14}
 
 CAPM_SPACE = 1.34  # unrelated metal3 to capm, Magic's capm.11
@@ -140,7 +146,7 @@ def draw_array():
 
     # dummy plates joined on metal3, except under the LSBTOP trunk and the bridge's link
     bridge = next(place for place, site in sites.items() if site[0] == "bridge")
-    skipped = {((0, first_lsb - 1), (0, first_lsb)), ((bridge[0] - 1, first_lsb - 1), (bridge[0], first_lsb - 1))}
+    skipped = {((0, first_lsb - 1), (0, first_lsb)), ((bridge[0], first_lsb - 1), (bridge[0] + 1, first_lsb - 1))}
     for (row, column), site in sites.items():
         if site[0] != "dummy":
             continue
@@ -166,34 +172,52 @@ def draw_array():
     box(cell, "met4", 0, 0, trunk, centre(rows, 0)[1] + strap_unit / 2)
     port(cell, pins, "TOP", "met4", 0, 0, trunk, 1)
 
-    # LSBTOP trunk over the outer edge of the first LSB column, clear of its tracks
-    x = snap(centre(0, first_lsb)[0] - plate / 2 + 0.1)
-    box(cell, "met4", x, 0, x + trunk, centre(rows, 0)[1] + strap_unit / 2)
+    # LSBTOP trunk over the outer edge of the first LSB column, clear of its tracks, up to the lane above the
+    # bridge's row
+    middle = lane(bridge[0] + 1)
+    # kept 0.3 um clear of the bottom dummy's met4 tie
+    x0 = centre(0, first_lsb)[0]
+    x = snap(min(x0 - plate / 2 + 0.1, x0 - unit / 2 + CAPM_VIA + VIA / 2 - 0.165 - 0.3 - trunk))
+    box(cell, "met4", x, 0, x + trunk, middle + trunk / 2)
     port(cell, pins, "LSBTOP", "met4", x, 0, x + trunk, 1)
 
-    # the bridge's bottom plate to that trunk, through the lane below it and across the separating dummy
-    link = snap(centre(*bridge)[0] + plate / 2 - 0.3)
-    y = snap(centre(*bridge)[1] - ARRAY["bridge"] / 2)
+    # the bridge's bottom plate to that trunk, through the lane above it, where no bottom plate is joined,
+    # and across the separating dummy
+    link = snap(centre(*bridge)[0] + max(plate / 2 - 0.3, ARRAY["bridge"] / 2 + CAPM_VIA + VIA / 2))
+    y = snap(centre(*bridge)[1] + ARRAY["bridge"] / 2 - 0.2)
     via(cell, "via3", link, y)
-    middle = lane(bridge[0])
-    box(cell, "met4", link - 0.2, middle - trunk / 2, link + 0.2, y + 0.165)
+    box(cell, "met4", link - 0.2, y - 0.165, link + 0.2, middle + trunk / 2)
     box(cell, "met4", link - 0.2, middle - trunk / 2, x + trunk, middle + trunk / 2)
 
-    # a met2 track from every plate down to its bus under the bottom dummy row
-    groups = (["BP8", "BP7", "BP6", "BP5", "BP4"], ["BP3", "BP2", "BP1", "BP0", "BPT"])
+    # plates of one bit that follow each other up a column join on metal3 across the lane between them,
+    # and one met2 track leaves the lowest of them for its bus under the bottom dummy row
+    # the short buses of the middle columns lie between the long ones of the whole columns
+    groups = (["BP8", "BP6", "BP4", "BP5", "BP7"], ["BP3", "BP0", "BPT", "BP1", "BP2"])
     bus_y = {net: snap(tab + ARRAY["bus_pitch"] * (index + 0.5)) for group in groups for index, net in enumerate(group)}
     width = ARRAY["track"]
     tracks = {}
-    for (row, column), (kind, top, bottom) in sites.items():
-        if kind != "unit":
-            continue
-        x, y = centre(row, column)
-        x = snap(x + (row - (rows + 1) / 2) * ARRAY["track_pitch"])
-        y = snap(y - unit / 2 - CAPM_VIA - VIA / 2)
-        via(cell, "via2", x, y)
-        cut(cell, "via", x, bus_y[bottom])
-        box(cell, "met2", x - width / 2, bus_y[bottom] - 0.2, x + width / 2, y + VIA / 2 + 0.085)
-        tracks.setdefault(bottom, []).append(x)
+    columns = sorted({column for (_, column), site in sites.items() if site[0] == "unit"})
+    for column in columns:
+        runs = []
+        for row in range(1, rows + 1):
+            kind, _, bottom = sites[(row, column)]
+            if kind != "unit":
+                continue
+            if runs and runs[-1][0] == bottom and runs[-1][2] == row - 1:
+                runs[-1][2] = row
+            else:
+                runs.append([bottom, row, row])
+        for index, (bottom, first, last) in enumerate(runs):
+            x, y = centre(first, column)
+            for row in range(first, last):
+                box(cell, "met3", x - plate / 2, centre(row, column)[1] + unit / 2 + surround, x + plate / 2,
+                    centre(row + 1, column)[1] - unit / 2 - tab)
+            x = snap(x + (index - (len(runs) - 1) / 2) * ARRAY["track_pitch"])
+            y = snap(y - unit / 2 - CAPM_VIA - VIA / 2)
+            via(cell, "via2", x, y)
+            cut(cell, "via", x, bus_y[bottom])
+            box(cell, "met2", x - width / 2, bus_y[bottom] - 0.2, x + width / 2, y + VIA / 2 + 0.085)
+            tracks.setdefault(bottom, []).append(x)
 
     # buses, and a pin below each
     for net, xs in tracks.items():

@@ -20,11 +20,13 @@ def farads(text):
 
 
 def decouple(text, cell):
-    """The cell's extracted netlist with parallel fingers merged and couplings off the signal path grounded.
+    """The cell's extracted netlist with parallel devices merged and couplings off the signal path grounded.
 
-    A coupling capacitor between two nets that are neither a top plate nor a bottom plate becomes one
-    capacitor from each of its nets to ground, so every net keeps its whole capacitance. Every coupling into
-    TOP, LSBTOP and the bottom plates stays as extracted.
+    Parallel transistor fingers become one device. MIM units of one size between the same two nets become
+    one instance with m set to their count, since the kit's MIM has two inner nodes of its own; a dummy
+    with both plates on one net is left out. A coupling capacitor between two nets that are neither a top
+    plate nor a bottom plate becomes one capacitor from each of its nets to ground, so every net keeps its
+    whole capacitance. Every coupling into TOP, LSBTOP and the bottom plates stays as extracted.
     """
     lines = text.replace("\n+", " ").split("\n")
     start = next((i for i, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}\s", line)), None)
@@ -34,7 +36,7 @@ def decouple(text, cell):
     if end is None:
         raise NetlistError(f"the subcircuit {cell} has no .ends")
 
-    kept, fingers, grounded = [], {}, {}
+    kept, fingers, grounded, mims = [], {}, {}, {}
     for line in lines[start + 1:end]:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -58,6 +60,19 @@ def decouple(text, cell):
                     merged[size] = f"{float(merged.get(size, 0)) + float(sizes.get(size, 0)):.6g}"
             else:
                 fingers[key] = ([name, drain, gate, source, bulk, model], sizes)
+        elif kind == "x" and "cap_mim" in line:
+            if len(words) < 4:
+                raise NetlistError(f"MIM line too short: {line}")
+            name, first, second, model = words[:4]
+            sizes = dict(word.lower().split("=", 1) for word in words[4:])
+            if not {"w", "l"} <= sizes.keys():
+                raise NetlistError(f"MIM without w and l: {line}")
+            count = int(sizes.pop("m", "1"))
+            sizes.pop("mult", None)
+            if first == second:
+                continue
+            key = (first, second, model, tuple(sorted(sizes.items())))
+            mims[key] = (mims[key][0] if key in mims else name, (mims[key][1] if key in mims else 0) + count)
         elif kind == "c":
             if len(words) < 4:
                 raise NetlistError(f"capacitor line too short: {line}")
@@ -72,6 +87,8 @@ def decouple(text, cell):
 
     body = kept + [" ".join(nodes) + " " + " ".join(f"{k}={v}" for k, v in sizes.items())
                    for nodes, sizes in fingers.values()]
+    body += [f"{name} {first} {second} {model} " + " ".join(f"{k}={v}" for k, v in sizes) + f" m={count}"
+             for (first, second, model, sizes), (name, count) in mims.items()]
     body += [f"cground{index} {net} {GROUND} {value:.6g}" for index, (net, value) in enumerate(grounded.items())]
     return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
 

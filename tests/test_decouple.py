@@ -43,6 +43,14 @@ def test_couplings_off_the_signal_path_go_to_ground_and_every_net_keeps_its_capa
     assert frozenset(("bp8", "xbit8_cmon")) in coupled
 
 
+def test_mim_units_of_one_size_on_the_same_nets_merge_and_shorted_dummies_go():
+    rows = lines_of(decouple.decouple(CASE.read_text(), "cdac"))
+    mims = {(row[1], row[2], row[4], row[5]): row[6] for row in rows if row[0][0] in "xX" and "cap_mim" in row[3]}
+    # X3 and X5 merge; X6 has another size and X7 its plates the other way round, so both stay apart
+    assert mims == {("TOP", "bp8", "l=3", "w=3"): "m=2", ("TOP", "bp8", "l=3.14", "w=3.14"): "m=1",
+                    ("bp8", "TOP", "l=3", "w=3"): "m=1"}
+
+
 def test_a_missing_cell_or_a_garbled_capacitor_fails():
     with pytest.raises(decouple.NetlistError):
         decouple.decouple(CASE.read_text(), "preamp")
@@ -50,3 +58,6 @@ def test_a_missing_cell_or_a_garbled_capacitor_fails():
         decouple.decouple(CASE.read_text().replace("2.0f", "two"), "cdac")
     with pytest.raises(decouple.NetlistError):
         decouple.decouple(CASE.read_text().replace(".ends", ""), "cdac")
+    with pytest.raises(decouple.NetlistError):
+        decouple.decouple(CASE.read_text().replace("X5 TOP bp8 sky130_fd_pr__cap_mim_m3_1 l=3 w=3",
+                                                   "X5 TOP bp8 sky130_fd_pr__cap_mim_m3_1 l=3"), "cdac")

@@ -78,9 +78,11 @@ each bottom plate to its switch cell, and neither TOP nor LSBTOP crosses a track
 
 Magic's sky130 tech file has no capacitance rule for capm, so the coupling between the top plates
 of neighbouring MIMs is not extracted and metal4 drawn over capm reads as plate capacitance that
-silicon lacks (0.82 fF a unit here, 4.1%). The equal straps keep that error in every weight's ratio,
-and the dummy column keeps TOP and LSBTOP units from facing each other, but the absolute weights of
-the extracted array are about 4% higher than silicon's.
+silicon lacks. Beside the MIMs themselves, the extraction puts 0.67 to 0.73 fF a unit between each
+bottom plate and its top plate on bits 8 to 4 and 2 to 0 (about 3.5% of a unit), part of it that
+reading; bit 3, under the LSBTOP trunk, has 0.87 fF a unit. The equal straps keep the error in
+every weight's ratio, and the dummy column keeps TOP and LSBTOP units from facing each other, but
+the absolute weights of the extracted array are up to about 3.5% higher than silicon's.
 
 Ports
 -----
@@ -247,13 +249,9 @@ fast with high R and C, and the two skewed processes at -20 C) are run on the bl
 Electrical characteristics
 --------------------------
 
-Figures are from one run of .ci/run on a clean clone of commit bcee25a (signoff 1.6c, SIGNOFF PASS
-on signoff/cdac.toml and signoff/comparator.toml, reference_charge missed in signoff/tavac.toml),
-except where a row names a make target. Every row of signoff/tavac.toml was measured in that run
-except the agreement, whose model half is given as
-the model's own code recomputes it from that run's simulation logs, since the model of bcee25a
-converted with the deck's one-LSB step attenuation (design review, row L1). The model figures below
-are recomputed the same way, with no simulation changed. "Extracted" means the extracted comparator
+Figures are from one run of .ci/run on a clean clone of commit d241f82 (signoff 1.6c, SIGNOFF PASS
+on all three configurations, 120 minutes on 8 cores), except where a row names a make target.
+"Extracted" means the extracted comparator
 and cdac with the sampler and the bias on their schematics, "schematic" a block bench with no drawn
 block, and "model" the behavioural model, whose parameters come from block simulations that the
 same run makes at the same corner. Min and max are over the four corners, and typ is tt. Comparator
@@ -279,43 +277,43 @@ are silent in transient.
      - bits
      - DATA in quarter LSB
    * - DC line error, eight levels over 90% of full scale
+     - 0.564
      - 0.571
-     - 0.571
-     - 0.573
+     - 0.575
      - 2
      - LSB
      - convert_dc, extracted
    * - End codes against ideal
-     - 0.193
+     - 0.184
      - 0.302
      - 0.302
      - 4
      - LSB
      - convert_dc, extracted
    * - SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats
-     - 59.69 (ff_hot)
-     - 60.01
-     - 60.22
+     - 59.33 (ff_hot)
+     - 59.93
+     - 60.35
      - 58 (60 stretch)
      - dB
      - model
    * - SNDR with a single LSB decision
-     - 58.88
-     - 59.25
-     - 59.47
+     - 58.55
+     - 59.16
+     - 59.62
      -
      - dB
      - model
    * - Averaging gain of the four repeats
+     - 0.73
      - 0.76
-     - 0.76
-     - 0.87
+     - 0.88
      - 1.5 (stretch, missed)
      - dB
      - model
    * - DNL, INL of the worst capacitor draw
      -
-     - 0.27, 0.41
+     - 0.22, 0.55
      -
      -
      - LSB
@@ -371,7 +369,7 @@ are silent in transient.
      - bias_startup, schematic
    * - Power, VDDA and the references, 1 MS/s
      - 0.071
-     - 0.105
+     - 0.104
      - 0.166
      - 0.5 (tt)
      - mW
@@ -389,9 +387,9 @@ are silent in transient.
      -
      - 1
      - LSB
-     - agreement, model recomputed from the logs of the CI run, and extracted
+     - agreement, model and extracted
    * - DAC time constant after the 256 LSB step
-     - 0.52
+     - 0.51
      -
      - 0.87
      - 1 (own)
@@ -400,14 +398,14 @@ are silent in transient.
    * - Tracking time constant after a full-scale input step
      - 0.68
      -
-     - 1.96
+     - 1.95
      - 10 (own)
      - ns
      - sampler_track, extracted cdac, three corners
    * - Residue error 25 ns after the 256 and 128 LSB steps, input CM 0.75 to 1.05 V
-     - 0.002
+     - 0.008
      -
-     - 0.099
+     - 0.126
      - 0.25 (own)
      - LSB
      - comparator_settle, extracted, three corners
@@ -434,7 +432,7 @@ are silent in transient.
      - sampler_track, schematic, three corners (VDDA + 0.04 to 0.07 V)
    * - Charge per conversion from VREFP, and returned to VREFN
      -
-     - 0.783, 0.754
+     - 0.689, 0.663
      -
      - 0.7 (own, VREFP)
      - pC
@@ -451,8 +449,8 @@ Margins
 
 Every locked row and every own row of signoff/tavac.toml, at its worst corner. The margin of a row
 with an upper limit is (limit - figure) / limit. Rows whose limit is zero (wrong decisions, logic
-failures, routing violations) have no ratio and are met at zero. SNDR is a ratio already: 1.69 dB
-above 58 dB means that the noise and distortion may grow by 48% before the row fails.
+failures, routing violations) have no ratio and are met at zero. SNDR is a ratio already: 1.33 dB
+above 58 dB means that the noise and distortion may grow by 36% before the row fails.
 
 .. list-table::
    :header-rows: 1
@@ -463,8 +461,13 @@ above 58 dB means that the noise and distortion may grow by 48% before the row f
      - Limit
      - Margin
      - Corner
+   * - reference_charge (own)
+     - 0.689 pC
+     - 0.7 pC
+     - 1.5%
+     - tt
    * - dac_time_constant (own)
-     - 0.872 ns
+     - 0.867 ns
      - 1 ns
      - 13%
      - ss_cold
@@ -479,15 +482,15 @@ above 58 dB means that the noise and distortion may grow by 48% before the row f
      - 44%
      - ss_cold
    * - residue_128 (own)
-     - 0.081 LSB
+     - 0.126 LSB
      - 0.25 LSB
-     - 68%
-     - ss_cold, input CM 1.05 V
+     - 50%
+     - ss_hot, input CM 0.75 V
    * - residue_256 (own)
-     - 0.099 LSB
+     - 0.101 LSB
      - 0.25 LSB
-     - 61%
-     - ff_hot, input CM 0.75 V
+     - 59%
+     - ss_hot, input CM 0.75 V
    * - powerdown_current
      - 0.71 uA
      - 2 uA
@@ -504,22 +507,22 @@ above 58 dB means that the noise and distortion may grow by 48% before the row f
      - 71%
      - ss_hot
    * - dc_transfer
-     - 0.573 LSB
+     - 0.575 LSB
      - 2 LSB
      - 71%
-     - ss_hot
+     - ss_cold
    * - preamp_gain_range (own)
      - 4.2%
      - 20%
      - 79%
      - ss_cold
    * - power
-     - 0.105 mW
+     - 0.104 mW
      - 0.5 mW
      - 79%
      - tt
    * - tracking_time_constant (own)
-     - 1.96 ns
+     - 1.95 ns
      - 10 ns
      - 80%
      - ss_cold
@@ -538,15 +541,10 @@ above 58 dB means that the noise and distortion may grow by 48% before the row f
      - 1 to 4 LSB
      - 100%
      - every corner
-   * - reference_charge (own)
-     - 0.783 pC
-     - 0.7 pC
-     - missed (-12%)
-     - tt
    * - sndr
-     - 59.69 dB
+     - 59.33 dB
      - 58 dB
-     - 1.69 dB
+     - 1.33 dB
      - ff_hot
    * - flow_setup, flow_hold
      - 12.118 ns, 0.095 ns
@@ -556,8 +554,9 @@ above 58 dB means that the noise and distortion may grow by 48% before the row f
 
 reference_charge is a guard on the break-before-make decode: its bound lay between the
 interlocked decode (0.560 pC on the schematic) and the decode that made before it broke (0.811 pC).
-The drawn cdac's bottom-plate parasitics raise the interlocked decode's figure to 0.783 pC, so the
-row is missed and fails .ci/run (Limits and open points).
+The bottom-plate parasitics of the first drawn array raised the interlocked decode's figure to
+0.783 pC; the array drawn in columns of one bit, with one track a run of plates, brings it to
+0.689 pC (doc/design_notes.rst).
 
 
 Column spread
@@ -569,7 +568,7 @@ difference between columns shows in the image as fixed-pattern stripes. The mode
 Gaussian draw, standardised so that the 100 offsets have exactly the mean and sigma that the model's
 own mismatch runs measure at the corner (20 fixed seeds, extracted comparator). Offsets are referred
 to the input through the attenuation that the simulated weights of the extracted cdac imply
-(0.718 to 0.795). For each column a least-squares line is fitted to the noiseless transfer from -460 to
+(0.716 to 0.794). For each column a least-squares line is fitted to the noiseless transfer from -460 to
 +460 LSB. The offset is the line's input offset in LSB at the converter input, and the gain error
 is its slope less one, in percent of full scale.
 
@@ -588,27 +587,27 @@ is its slope less one, in percent of full scale.
      - 1.44
      - 1.52
    * - Largest offset (LSB)
-     - 4.26
+     - 4.27
      - 4.38
-     - 4.17
-     - 4.46
+     - 4.18
+     - 4.47
    * - Gain error sigma (% of full scale)
      - 0.012
      - 0.012
      - 0.012
      - 0.013
    * - Largest gain error (% of full scale)
-     - 0.034
-     - 0.032
-     - 0.030
-     - 0.036
+     - 0.031
+     - 0.037
+     - 0.038
+     - 0.041
    * - Comparator offset mean, sigma (mV), 20 runs
      - -0.65, 2.58
      - -0.68, 2.81
      - -0.63, 2.67
      - -0.70, 2.55
 
-The offset's effect on SNDR is small: the lowest SNDR of the 20 draws is 0 to 0.07 dB higher
+The offset's effect on SNDR is small: the lowest SNDR of the 20 draws is 0.06 to 0.11 dB lower
 without it.
 
 Column offset is almost all comparator offset, about 1.5 LSB rms, and is left for the panel's dark-frame
@@ -619,7 +618,7 @@ Power
 -----
 
 Power at tt, 27 C, 1.8 V and 1 MS/s, averaged over seven conversions of convert_dc (extracted). The
-drawn cdac's wiring adds about 6 uW to VDDA and 0.24 uW to the references against the schematic:
+drawn cdac's wiring adds about 6 uW to VDDA and 0.15 uW to the references against the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -632,11 +631,11 @@ drawn cdac's wiring adds about 6 uW to VDDA and 0.24 uW to the references agains
    * - VDDA: bias, latch, samplers, DAC decode and their switching
      - 60
    * - VREFP and VREFN
-     - 0.85
+     - 0.76
    * - VCM
      - 0.02
    * - Total, as the power row counts it
-     - 104.6
+     - 104.5
    * - VDDD: the kit buffers between the controller and the analog blocks
      - 5.4
 
@@ -721,18 +720,17 @@ layout pictures by ``make layout-plots``.
 Limits and open points
 ----------------------
 
-- The averaging-gain stretch row is missed (0.76 to 0.87 dB against 1.5 dB). The comparator noise,
+- The averaging-gain stretch row is missed (0.73 to 0.88 dB against 1.5 dB). The comparator noise,
   0.086 to 0.109 LSB rms, lies below the noise at which four repeats pay off. In the sweep of
-  ``make plots`` at ff_hot the repeats gain 1.52 dB at 0.25 LSB, where the SNDR with the repeats
-  is 59.20 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
+  ``make plots`` at ff_hot the repeats gain 1.51 dB at 0.30 LSB, where the SNDR with the repeats
+  is 58.09 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
   met. No resizing of the comparator for it has been tried.
 - The largest voltage across a sampler device is VDDA + 0.04 to 0.07 V for under a nanosecond at
   the SAMPLE edges, and up to 0.07 V of it is the overshoot of SAMPLE itself from its kit buffer.
   The kit documents no rating of its 1.8 V devices under $PDK_ROOT that allows it.
-- reference_charge is missed on the drawn cdac: 0.783 pC from VREFP over one conversion at tt
-  against the own row's 0.7 pC. Each side's bottom plates carry about 100 fF to VSS and 80 fF
-  between each other in the extraction, charged at every move. It fails .ci/run, and no layout
-  change for it has been tried yet.
+- reference_charge is met with 1.5% to spare (0.689 pC against the own row's 0.7 pC at tt). Each
+  side's bottom plates still carry about 23 fF between each other and 127 fF to quiet nets in the
+  extraction, which the references charge at every move.
 - The comparator and the cdac are drawn. The sampler and the bias are schematics with junction
   areas and estimated wire loads. The sampler's four nfets on BOOT need an isolated p-well on CBOT
   inside a deep n-well on CTOP, which its schematic assumes.
@@ -741,11 +739,10 @@ Limits and open points
   and the bottom plates is kept, and the array alone is judged on Magic's own netlist.
 - Magic extracts no capacitance between the capm plates of neighbouring MIMs and reads metal4 over
   capm as plate capacitance (see Layout).
-- The model-SNDR stretch row is missed at ff_hot (59.69 dB against 60 dB) with the drawn array's
-  weights, whose largest major-carry error there is 0.10 LSB.
-- No whole run of .ci/run was made of the commit that converts the model with the attenuation
-  that its weights imply; its model figures were recomputed from the simulation logs of the run
-  of bcee25a. The planted faults of signoff/tavac.toml were not run on the drawn cdac in a CI run.
+- The model-SNDR stretch row is missed at ff_hot (59.33 dB) and tt (59.93 dB) against 60 dB with
+  the drawn array's weights, whose largest major-carry error is 0.18 LSB at ff_hot.
+- The whole run of .ci/run takes 120 minutes on 8 cores, against the 75 minutes aimed at; the
+  whole-circuit runs take 48 to 57 minutes each with eight side by side (doc/design_notes.rst).
 - ``make transitions`` and ``make crossed`` were not run on the drawn cdac; their results in the
   README are from the schematic cdac.
 - The input common-mode range VCM +/- 0.15 V is tested by the settling rows at the three common

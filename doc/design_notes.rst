@@ -228,9 +228,12 @@ Reference charge with the drawn bottom plates
    now 23 fF a side and that to quiet nets 127 fF (139 fF before). An empty track beside every
    bottom-plate track in the switch cells was tried on the way and took nothing off, so it was not
    kept. cdac_charge at tt gave 0.690 pC with those tracks and the 3.14 um bridge of the first
-   array, and 0.689 pC on the cell as drawn: met, with 1.6% to spare. The bridge is now 3.10 um (cdac_weights at tt read the carries of bits 4 to 8
-   0.58 to 0.74 LSB with 3.14 um, 1.20 to 1.35 LSB with 3.06 um and 0.88 to 1.03 LSB with
-   3.10 um).
+   array, and 0.689 pC on the cell as drawn, in the CI run of d241f82: met, with 1.5% to spare.
+
+   The bridge is now 3.10 um. With the middle columns, cdac_weights at tt read the carries of bits
+   4 to 8 at 0.58 to 0.74 LSB with the 3.14 um bridge (1.0 um plate gap), and with the 1.4 um gap
+   at 1.20 to 1.35 LSB with 3.06 um and 0.88 to 1.03 LSB with 3.10 um. The CI run of d241f82 gives
+   0.076 to 0.181 LSB of cdac_weight_error over the corners, the largest at ff_hot.
 
 Whole CI run on the extracted cdac
    The CI run of e706350 spent 6041 s on the rows of signoff/tavac.toml and 6541 s in all, against
@@ -250,7 +253,9 @@ Whole CI run on the extracted cdac
    figures: convert_dc at ss_cold moved its line error from 0.572 to 0.605 LSB and its end error from 0.224 to
    0.291 LSB, and wakeup at ff_hot its power-down current from 0.712 to 0.685 uA (supply_ripple at
    ss_hot and the wake time were unchanged). The runs stay at 1e-4, and the whole run stays over
-   the 75 minutes.
+   the 75 minutes: the clean-clone run of d241f82 took 119 minutes 50 seconds and 757 CPU minutes,
+   with convert_dc taking 3107 to 3434 s beside the two smaller configurations, up to 57 minutes
+   against the 60 minutes then set. The whole-circuit benches now have 90.
 
 Controller and flow
 -------------------

@@ -296,10 +296,9 @@ ss_cold and ss_hot. The rows below are those that the cdac layout resolves.
        the corner, with the preamp as their load (benches/cdac_weights.sp, row L1). The 100 column
        offsets are a standardised draw, whose mean and sigma equal the measured ones exactly.
      - tests/test_model.py: a known sigma and attenuation give the column sigma within 2%. The
-       model, recomputed from the simulation logs of the CI run of bcee25a: column offset sigma 1.44
-       to 1.52 LSB over 100 columns (the measured 2.55 to 2.81 mV through attenuations of 0.718 to
-       0.795), largest column offset 4.17 to 4.46 LSB, against 0.97 to 1.06 and 3.07 to 3.33 LSB
-       before.
+       model in the CI run of d241f82: column offset sigma 1.44 to 1.52 LSB over 100 columns (the
+       measured 2.55 to 2.81 mV through attenuations of 0.716 to 0.794), largest column offset 4.18
+       to 4.47 LSB, against 0.97 to 1.06 and 3.07 to 3.33 LSB before.
    * - G2
      - The model's array left out the junctions on LSBTOP that the bridge was sized for, so it had
        a 0.15 LSB step at every 32-code boundary that the transistors did not have.
@@ -308,7 +307,7 @@ ss_cold and ss_hot. The rows below are those that the cdac layout resolves.
        the corner. Mismatch draws scale them by the ratio of the drawn to the nominal array.
      - tests/test_cdac_weights.py runs the deck on a linear test cdac with 5 fF more on LSBTOP, which
        moves bit 4's residue by the 0.217 LSB that the hand-solved network gives. The model's weights
-       at tt (CI run of bcee25a) are 256.02, 127.96, 63.97, 32.00, 16.03, 8.01, 4.01, 2.00 and
+       at tt (CI run of d241f82) are 256.02, 128.00, 63.95, 31.96, 15.99, 8.08, 4.01, 2.00 and
        1.00 LSB, so no 32-code step remains, and the model and the transistors give the same eight
        DC codes at tt.
 
@@ -336,9 +335,9 @@ calculations, before the array was drawn.
        bit to the opposite reference, so both top plates stay within a few LSB of VCM. The weights
        are built from those residues and the termination is taken as heavy as bit 0. The deck also
        samples a one-LSB differential step, which is printed as a check of the attenuation.
-     - In the CI run of bcee25a the largest residue is 1.05 LSB and the drift over the measure
-       window under 0.001 LSB. The attenuation that the weights imply (0.718 to 0.795) is what the
-       model converts with, because the tops are back near VCM at every decision. The deck's own
+     - In the CI run of d241f82 the residues lie between 0.82 and 1.08 LSB and the drift over the
+       measure window is under 0.001 LSB. The attenuation that the weights imply (0.716 to 0.794) is
+       what the model converts with, because the tops are back near VCM at every decision. The deck's own
        one-LSB input step reads 0.2 to 2% lower (2% at ss_cold), which the transistors' end codes
        do not show, so it is only printed; the first model of that commit converted with it and
        differed from the transistors by 2 LSB at the end levels at tt. Its cause was not found.
@@ -350,18 +349,19 @@ calculations, before the array was drawn.
        in signoff/cdac.toml. The planted layout fault takes bit 4's bottom plate under the TOP
        trunk on a 2 um metal2 strap, and its figure was computed on an extraction of a copy
        before it was planted: 0.54 fF more from BP4 into TOP, about 0.42 LSB.
-     - cdac_weight_error in the CI run: 0.063 to 0.100 LSB at the four corners (largest at
-       ff_hot, bit 6's carry 0.90 LSB). With the planted fault 0.42 to 0.59 LSB, bit 4's carry 1.36
-       to 1.51 LSB, so the fault fails the row at every corner.
+     - cdac_weight_error in the CI run of d241f82: 0.076 to 0.181 LSB at the four corners
+       (largest at ff_hot, bit 5's carry 0.82 LSB). With the planted fault 0.40 to 0.68 LSB: bit
+       4's carry reads 1.31 to 1.33 LSB and the carries above it about 0.5 LSB lower, so the fault
+       fails the row at every corner.
    * - L3
      - The two circuit faults patched cells/cdac.spice only, which no bench simulates once the cdac
        has its layout key.
      - major
      - Each patches the layout script's size table and the schematic together, with
        build = "make layout", which also remakes the extracted netlist.
-     - The vrefp fault on a patched copy: DAC time constant 5.2 ns at ss_cold against 0.87 ns. The
-       bridge fault was not run on the drawn cdac. Both were last caught in the CI run of ce48dd3,
-       on the schematic.
+     - In the CI run of d241f82 both are caught on the drawn cdac: with the one-unit VREFP switch
+       the DAC time constant reads 2.5 to 5.1 ns against 1 ns, and with the one-unit bridge the
+       model SNDR reads 55.8 to 56.5 dB against 58 dB.
    * - L4
      - Magic's sky130 tech file has no capacitance rule for capm, so capm-to-capm coupling between
        TOP and LSBTOP units is not extracted, and metal4 over capm reads as plate capacitance that
@@ -370,19 +370,22 @@ calculations, before the array was drawn.
      - Every MIM, bridge and termination included, has a metal4 strap over the same share (one sixth)
        of its capm, and a column of dummy units on VSS separates every TOP capm from every LSBTOP
        capm. The datasheet states the limitation.
-     - Extracted strap capacitance is 0.82 fF per unit on every bit of both segments (4.1% of a
-       unit), so the ratios hold. layout/cdac_array.py asserts the unit counts and the common
-       centroid of bits 8 to 5.
+     - In the extraction of the array drawn in columns of one bit, the coupling from each bottom
+       plate into its top plate beside the MIMs is 0.67 to 0.73 fF a unit on bits 8 to 4 and 2 to
+       0, 0.87 fF on bit 3 under the LSBTOP trunk, so the ratios hold within the weight error row.
+       layout/cdac_array.py asserts the unit counts and the common centroid of bits 8 to 5.
    * - L5
      - Whole-circuit runs were near signoff's 30-minute limit for one run, and extraction adds
        nodes to every one of them.
      - moderate
-     - minutes = 60 on the whole-circuit benches, cdac_charge and agreement. One extracted run of
+     - minutes = 90 on the whole-circuit benches and agreement, 60 on cdac_charge. One extracted run of
        each was timed at ss_cold before the CI run. The cdac's netlist in the converter's benches
        merges parallel fingers and moves couplings between nets off the signal path to ground,
        and its fingers are up to 6 um wide.
      - Timed at ss_cold on the first extracted cdac, with 2 um fingers and every coupling kept:
        convert_dc 2617 s of analysis, supply_ripple over 45 minutes, wakeup 1152 s (the CI run of
-       ce48dd3 gave 1251, 1334 and 532 s). In the CI run of bcee25a, eight at a time on 8 cores:
-       convert_dc 2366 to 2516 s, supply_ripple 2410 to 2588 s, wakeup 954 to 1024 s. The whole CI
-       run is longer than the 75 minutes aimed at (doc/design_notes.rst).
+       ce48dd3 gave 1251, 1334 and 532 s). In the CI run of d241f82, eight at a time on 8 cores
+       beside the two smaller configurations: convert_dc 3107 to 3434 s, supply_ripple 2875 to
+       3214 s, wakeup 1377 to 1476 s, the agreement's convert_dc 2103 s. minutes is now 90 on the
+       whole-circuit benches. The whole CI run took 120 minutes, longer than the 75 minutes aimed
+       at (doc/design_notes.rst).

@@ -64,17 +64,11 @@ common mode was not run.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the timing, the operating conditions,
 the characteristics over the four corners, power, column spread, curves and open points. Its
-figures, and those below, are from one `bash .ci/run` on a clean clone of commit bcee25a (signoff
-1.6c), beside a copy of ../shared and with an empty HOME. signoff/cdac.toml and
-signoff/comparator.toml ended SIGNOFF PASS, their faults caught. signoff/tavac.toml measured every
-row, and two failed: reference_charge, which the drawn cdac misses (0.783 pC against the own row's
-0.7 pC, see Open points), and model_agreement, which was stopped once its transistor half (the
-convert_dc run at tt) was known to disagree with that commit's model by 2 LSB at the end levels.
-That model converted with the deck's one-LSB input-step attenuation, which reads 0.4% low at tt.
-The model now converts with the attenuation that its simulated weights imply, and its figures
-below, the agreement among them, were recomputed by the model's own code from that run's
-simulation logs, with no simulation changed. So .ci/run is not green on this design: the
-reference_charge row fails it. The run was stopped during the faults of signoff/tavac.toml.
+figures, and those below, are from one `bash .ci/run` on a clean clone of commit d241f82 (signoff
+1.6c), beside a copy of ../shared and with an empty HOME. It exited 0: all three configurations
+ended SIGNOFF PASS, every row was met but the two stretch rows, and the planted faults were
+caught. After that run the time-outs of the whole-circuit benches were raised from 60 to 90
+minutes (their longest run took 57 minutes), which changes no figure.
 
 "Extracted" means the extracted comparator and cdac, with the sampler and the bias on their
 schematics; every bench of signoff/tavac.toml runs that way, although signoff's own table calls
@@ -85,8 +79,8 @@ is an estimate from .noise, since ngspice has no periodic noise analysis.
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | dc_transfer_tt: eight DC levels, error from the end-point line | 2 LSB | 0.571 LSB | tt | extracted |
-| dc_transfer: the same at every corner | 2 LSB | 0.573 LSB (0.571 to 0.573) | ss_hot | extracted |
-| power: VDDA and the charge from the references, 1 MS/s | 0.5 mW | 0.105 mW | tt | extracted |
+| dc_transfer: the same at every corner | 2 LSB | 0.575 LSB (0.564 to 0.575) | ss_cold | extracted |
+| power: VDDA and the charge from the references, 1 MS/s | 0.5 mW | 0.104 mW | tt | extracted |
 | comparator_offset_extracted (signoff/comparator.toml): sigma of 30 fixed-seed samples | 4 mV | 2.26 mV | ss_cold | extracted |
 | comparator_offset: the same row in signoff/tavac.toml | 4 mV | 2.26 mV | ss_cold | extracted |
 | comparator_noise: input-referred, estimated from .noise | 0.35 LSB rms | 0.103 LSB rms | ss_hot | extracted |
@@ -94,16 +88,16 @@ is an estimate from .noise, since ngspice has no periodic noise analysis.
 | wakeup: PD release to the first conversion within 2 LSB | 2 us | 1.401 us at every corner | all | extracted |
 | powerdown_current: analog blocks and the kit buffers with PD high | 2 uA | 0.71 uA | ff_hot | extracted |
 | bias_startup: PD release or slow supply ramp, to 5% | 1 us | 0.047 us (0.025 to 0.047) | ss_cold | schematic |
-| sndr: lowest of 20 capacitor draws, -1 dBFS, four repeats, comparator offset | 58 dB | 59.69 dB (59.69 to 60.22) | ff_hot | model |
-| sndr_stretch | 60 dB | 59.69 dB, missed | ff_hot | model |
-| averaging_gain: four repeats over a single decision | 1.5 dB (stretch) | 0.76 dB (0.76 to 0.87), missed | ss_cold | model |
+| sndr: lowest of 20 capacitor draws, -1 dBFS, four repeats, comparator offset | 58 dB | 59.33 dB (59.33 to 60.35) | ff_hot | model |
+| sndr_stretch | 60 dB | 59.33 dB, missed (59.93 dB at tt) | ff_hot | model |
+| averaging_gain: four repeats over a single decision | 1.5 dB (stretch) | 0.73 dB (0.73 to 0.88), missed | ss_cold | model |
 | model_agreement: model against transistors, eight DC codes | 1 LSB | 0 LSB (all eight codes equal) | tt | model and extracted |
 | logic_bench: self-checking bench around a model of the analog side | 0 failures | 0 | | RTL in Icarus |
 | logic_reset: outputs unknown after reset | 0 bits | 0 | | RTL in Icarus |
 | flow_routing: sky130hd stock flow | 0 violations | 0 | | routed layout |
 | flow_setup: worst of the slow and fast Liberty corners, 5% derate | 0 ns | 12.118 ns | slow | routed layout |
 | flow_hold: as above | 0 ns | 0.095 ns | fast | routed layout |
-| cdac_weight_error (signoff/cdac.toml): largest major-carry error of the array alone | 0.25 LSB | 0.100 LSB (0.063 to 0.100) | ff_hot | extracted cdac |
+| cdac_weight_error (signoff/cdac.toml): largest major-carry error of the array alone | 0.25 LSB | 0.181 LSB (0.076 to 0.181) | ff_hot | extracted cdac |
 | dc_end_codes (own row): end codes against their ideal codes | 4 LSB | 0.302 LSB | tt | extracted |
 | ripple_quiet_code (own row): quiet mid-scale code against ideal | 4 LSB | 0.001 LSB | all | extracted |
 | wakeup_first_code (own row): first code after PD release against the settled code | 2 LSB | 0 LSB | all | extracted |
@@ -111,40 +105,42 @@ is an estimate from .noise, since ngspice has no periodic noise analysis.
 | bias_startup_holdoff (own row): bias start-up within the 7-cycle hold-off | 0.5 us | 0.047 us | ss_cold | schematic |
 | settle_decisions (own row): wrong decisions half an LSB from the 256 and 128 LSB steps, input common mode VCM and VCM +/- 0.15 V | 0 | 0 in all nine cases | ss_cold, ss_hot, ff_hot | extracted |
 | settle_easy_decisions (own row): wrong decisions on the large residues around those steps | 0 | 0 in all nine cases | ss_cold, ss_hot, ff_hot | extracted |
-| residue_256 (own row): residue error at the latch after the 256 LSB step, referred to the input | 0.25 LSB | 0.099 LSB (0.002 to 0.099) | ff_hot, VCM - 0.15 V | extracted |
-| residue_128 (own row): the same after the 128 LSB step | 0.25 LSB | 0.081 LSB (0.005 to 0.081) | ss_cold, VCM + 0.15 V | extracted |
+| residue_256 (own row): residue error at the latch after the 256 LSB step, referred to the input | 0.25 LSB | 0.101 LSB (0.008 to 0.101) | ss_hot, VCM - 0.15 V | extracted |
+| residue_128 (own row): the same after the 128 LSB step | 0.25 LSB | 0.126 LSB (0.011 to 0.126) | ss_hot, VCM - 0.15 V | extracted |
 | preamp_gain_range (own row): gain at top-plate common mode 0.76 and 1.04 V against 0.9 V | 20% | 4.2% (0.3 to 4.2) | ss_cold | extracted |
 | preamp_bandwidth_range (own row): 3 dB bandwidth, the same way | 20% | 6.9% (2.8 to 6.9) | ss_cold | extracted |
-| dac_time_constant (own row): one cdac side after the 256 LSB step | 1 ns | 0.87 ns (0.52 to 0.87) | ss_cold | extracted |
-| tracking_time_constant (own row): MSB capacitors after a full-scale input step | 10 ns | 1.96 ns (0.68 to 1.96) | ss_cold | extracted |
-| reference_charge (own row): charge from VREFP over one conversion | 0.7 pC | 0.783 pC, missed | tt | extracted |
+| dac_time_constant (own row): one cdac side after the 256 LSB step | 1 ns | 0.87 ns (0.51 to 0.87) | ss_cold | extracted |
+| tracking_time_constant (own row): MSB capacitors after a full-scale input step | 10 ns | 1.95 ns (0.68 to 1.95) | ss_cold | extracted |
+| reference_charge (own row): charge from VREFP over one conversion | 0.7 pC | 0.689 pC | tt | extracted |
 
-The thinnest margin of a locked row is the wake-up time, 30%, and of a met own row the DAC time
-constant, 13%. The powerdown_current row counts the analog blocks and the kit buffers between the
+The thinnest margin of a locked row is the wake-up time, 30%, and of a met own row the reference
+charge, 1.5%, then the DAC time constant, 13%. The powerdown_current row counts the analog blocks and the kit buffers between the
 controller and the circuit, as the specification counts power; the controller runs in Icarus, and
 its cells' Liberty leakage at the fast corner, 2.7 uA from VDDD, is given beside it in the
 datasheet. Five planted faults are listed: in signoff/tavac.toml the logic's data load on the last repeat, a
 one-unit bridge capacitor and bit 8's VREFP switch at one unit's width (the last two drawn in the
 layout's size table and the schematic together), in signoff/comparator.toml a latch cross-coupled
 gate wired to the wrong side, and in signoff/cdac.toml a bottom-plate route under the TOP trunk. The
-CI run of bcee25a caught the latter two (cdac_weight_error 0.42 to 0.59 LSB with the route). The
-three of signoff/tavac.toml were last caught in the CI run of ce48dd3, before the cdac was drawn;
-on the drawn cdac the VREFP fault gave a DAC time constant of 5.2 ns at ss_cold in a single
-`signoff sim` of a patched copy, and the bridge fault was not run.
+CI run of d241f82 caught all five: cdac_weight_error 0.40 to 0.68 LSB with the route,
+and in signoff/tavac.toml the logic fault, the one-unit bridge (model SNDR 55.8 to 56.5 dB against
+58 dB) and the one-unit VREFP switch (DAC time constant 2.5 to 5.1 ns against 1 ns), both drawn
+in the layout's size table and the schematic together.
 
-Analysis seconds of each whole-circuit ngspice run in the CI run of bcee25a, from its own
-`rusage time` (one thread a run, eight runs side by side on 8 cores), against about 1200 to 1360 s
-for convert_dc and supply_ripple with the cdac on its schematic:
+Analysis seconds of each whole-circuit ngspice run in the CI run of d241f82, from its own
+`rusage time` (one thread a run, up to eight runs side by side on 8 cores, the first ones beside
+the two smaller configurations), against about 1200 to 1360 s for convert_dc and supply_ripple
+alone with the cdac on its schematic:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| convert_dc (8.9 us) | 2516 | 2388 | 2366 | 2376 |
-| supply_ripple (9.9 us) | 2588 | 2462 | 2410 | 2443 |
-| wakeup (4.9 us) | 1024 | 996 | 954 | 989 |
+| convert_dc (8.9 us) | 3434 | 3244 | 3107 | 3216 |
+| supply_ripple (9.9 us) | 3214 | 2987 | 2891 | 2875 |
+| wakeup (4.9 us) | 1476 | 1396 | 1427 | 1377 |
+| agreement's convert_dc (8.9 us) | 2103 | | | |
 
 The model bench runs the cdac_weights deck, the comparator_noise deck and 20 comparator_offset
-runs at each corner, side by side on up to four cores. The whole CI run takes longer than the 75
-minutes aimed at (doc/design_notes.rst).
+runs at each corner, side by side on up to four cores. The whole CI run took 119 minutes 50 seconds,
+longer than the 75 minutes aimed at; doc/design_notes.rst gives what was tried.
 
 ## Layout
 
@@ -163,14 +159,15 @@ each cell, and every port is labelled on met1 in the top cell.
 |---|---|---|---|---|
 | preamp | 594.6 um2 | 81.3 fF | no violation | 9 devices and 7 ports match |
 | latch | 567.5 um2 | 126.5 fF | no violation | 23 devices and 7 ports match |
-| cdac (one side) | 11971 um2 | 1374 fF | no violation | 316 devices and 151 nets match |
+| cdac (one side) | 12745 um2 | 1304 fF | no violation | 289 devices and 28 ports match |
 
 ![preamp layout](doc/plots/preamp_layout.png) ![latch layout](doc/plots/latch_layout.png)
 
 layout/cdac.py draws one cdac side, which cells/tavac.spice instances twice: the MIM array of
-layout/cdac_array.py (47 units of 3 x 3 um and the 3.14 um bridge in one grid with a ring of 42
-dummies, bits 8 to 5 about the top segment's centre, the LSB segment in its own block behind a
-column of dummies, the same metal4 strap share on every MIM) over the switch row of
+layout/cdac_array.py (47 units of 3 x 3 um and the 3.10 um bridge in one grid with a ring of 42
+dummies, each bit in whole columns where it can so that one track leaves each run of its plates,
+bits 8 to 5 about the top segment's centre, the LSB segment in its own block behind a column of
+dummies, the same metal4 strap share on every MIM) over the switch row of
 layout/cdac_switches.py (the nine bit cells drawn by one function from a width table that repeats
 the xbit lines of cells/cdac.spice, and a cell of the common devices), joined by a channel of metal3
 tracks that neither TOP nor LSBTOP crosses. cells/cdac.spice writes one bit as the subcircuit
@@ -181,9 +178,9 @@ Magic's MIM extraction.
 
 signoff/cdac.toml (kind analog) holds the DRC, LVS and extraction of the cdac, the row
 cdac_weight_error on Magic's netlist of the array and a layout fault. The converter's benches in
-signoff/tavac.toml simulate the same extraction with its parallel fingers merged and the couplings
-between two nets off the signal path moved to ground (layout/decouple.py, made by `make layout`),
-which takes a fifth off every whole-circuit run. Every coupling into TOP, LSBTOP and the bottom
+signoff/tavac.toml simulate the same extraction with its parallel fingers and the MIM units of each
+bit merged and the couplings between two nets off the signal path moved to ground
+(layout/decouple.py, made by `make layout`), which takes about a fifth off every whole-circuit run. Every coupling into TOP, LSBTOP and the bottom
 plates is kept.
 
 The pictures are drawn by `make layout-plots`. signoff/comparator.toml (kind analog) holds the
@@ -234,7 +231,7 @@ comparator_settle is longest at ss_cold_low_rc, 3.8 ns of the 25 ns half cycle.
 
 ## Open points
 
-- The averaging-gain stretch row is missed (0.76 to 0.87 dB against 1.5 dB), because the offset
+- The averaging-gain stretch row is missed (0.73 to 0.88 dB against 1.5 dB), because the offset
   sizing leaves the comparator quieter than the noise at which four repeats pay off. At the noise
   where they would gain 1.5 dB the SNDR with the repeats falls below the 60 dB stretch row. No
   resizing for it has been tried, so no attempt is recorded.
@@ -243,15 +240,13 @@ comparator_settle is longest at ss_cold_low_rc, 3.8 ns of the 25 ns half cycle.
   own overshoot from its kit buffer.
 - The controller's leakage (5.3 uW at the fast Liberty corner) is not simulated on transistors.
 - A separate op check of cells/tavac.spice was not run.
-- reference_charge is missed on the drawn cdac: 0.783 pC from VREFP over one conversion at tt
-  against the own row's 0.7 pC (0.560 pC on the schematic). Each side's bottom plates carry about
-  100 fF to VSS and 80 fF between each other in the extraction, which the references now charge
-  at every move. The row was met before, so it fails .ci/run; no layout change for it has been
-  tried yet.
-- The model-SNDR stretch row is missed at ff_hot (59.69 dB against 60 dB) with the drawn array's
-  weights. It was met at 60.03 dB when the weights were counted from the schematic's capacitors.
-- No whole run of .ci/run was made of the commit that carries the model's gain repair, and the
-  faults of signoff/tavac.toml were not run on the drawn cdac in a CI run (see Results).
+- The model-SNDR stretch row is missed at ff_hot (59.33 dB) and tt (59.93 dB) against 60 dB with the
+  drawn array's weights, whose largest major-carry error is 0.18 LSB at ff_hot. It was met at
+  60.03 dB when the weights were counted from the schematic's capacitors. No trim of the array for
+  it has been tried.
+- reference_charge (0.689 pC against 0.7 pC) has 1.5% to spare; doc/design_notes.rst records the
+  three layouts that led there.
+- The whole CI run takes longer than the 75 minutes aimed at (see Results).
 - `make transitions` and `make crossed` were not run on the drawn cdac; the results below are
   from the schematic cdac.
 

@@ -235,6 +235,18 @@ Reference charge with the drawn bottom plates
    at 1.20 to 1.35 LSB with 3.06 um and 0.88 to 1.03 LSB with 3.10 um. The CI run of d241f82 gives
    0.076 to 0.181 LSB of cdac_weight_error over the corners, the largest at ff_hot.
 
+Rule faults of the column floorplan
+   Buses 0.2 um wide left via1 without its metal1 enclosure (232 Magic errors); they are 0.3 um
+   again. With the 1.4 um plate gap the narrower plates brought the bridge's link via3 within
+   0.08 um of its capm and the LSBTOP trunk within 0.14 um of the bottom dummy's metal4 tie. The link
+   now stands clear of the bridge's capm by the via rule, and the trunk keeps 0.3 um from the tie.
+
+Light bridge after the move to the middle
+   With the bridge moved from the array's edge to a middle column, cdac_weights at tt read the
+   carries of bits 4 to 8 at 0.58 to 0.74 LSB (weight error 0.438 LSB against 0.25): the LSB segment
+   weighed 2.6% too much for the 3.14 um bridge. The move changed the wiring on both TOP and LSBTOP,
+   and which part of it moved the carries was not isolated. The bridge is now 3.10 um (see above).
+
 Whole CI run on the extracted cdac
    The CI run of e706350 spent 6041 s on the rows of signoff/tavac.toml and 6541 s in all, against
    75 minutes aimed at for the whole run. The run folders of the clean-clone run of bcee25a show the

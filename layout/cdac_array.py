@@ -28,11 +28,8 @@ ARRAY = {
 }
 
 # top row first; a digit is a bit, B the bridge, T the termination
-# each bit fills whole columns where it can, so that its plates join on metal3 and one track leaves a run:
-# a track under the plate of another bit couples the two bottom plates, and the charge that moves through
-# such a coupling at every decision comes from the references. Bits 8 and 7 take whole columns about the
-# centre; bits 6, 5 and 4 share the two middle columns with the bridge, each about the centre in both
-# directions, which keeps their buses short.
+# whole columns of one bit, so that no track runs under another bit's plate (reference charge);
+# bits 6 to 4 share the middle columns with the bridge, for short buses
 MSB_FLOOR = ["8 8 7 6 B 7 8 8",
              "8 8 7 6 5 7 8 8",
              "8 8 7 5 6 7 8 8",

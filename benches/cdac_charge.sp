@@ -4,6 +4,9 @@ charge drawn from VCM and the references by both cdac sides over one conversion
 .include ../cells/preamp.spice
 .include ../cells/bias.spice
 
+* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+.option klu
+
 * supply and references
 vdda vdda 0 {vdd}
 vrefp refp_src 0 {vrefp}

@@ -4,6 +4,9 @@ one cdac side settling after 256 LSB and 1 LSB steps into the preamp
 .include ../cells/preamp.spice
 .include ../cells/bias.spice
 
+* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+.option klu
+
 * supply and references
 vdda vdda 0 {vdd}
 vrefp refp_src 0 {vrefp}

@@ -5,6 +5,9 @@ cdac bit weights and top-plate attenuation from mirrored major-carry runs of bot
 .include ../cells/latch.spice
 .include ../cells/bias.spice
 
+* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+.option klu
+
 * supply and references
 vdda vdda 0 {vdd}
 vrefp refp_src 0 {vrefp}

@@ -5,6 +5,9 @@ comparator settling, decisions 2 and 3 half an LSB from the 256 and 128 LSB step
 .include ../cells/latch.spice
 .include ../cells/bias.spice
 
+* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+.option klu
+
 * supply and references
 vdda vdda 0 {vdd}
 vrefp refp_src 0 {vrefp}

@@ -2,6 +2,9 @@ bootstrapped sampler driving one cdac side
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
 
+* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+.option klu
+
 * supply and references
 vdda vdda 0 {vdd}
 vrefp refp_src 0 {vrefp}

@@ -1,6 +1,9 @@
 * TAVAC whole circuit with its supplies, references, clock, power-down and loads
 * the deck sets t_release, drives inp_src and inn_src, returns the supplies to rail and sets .tran
 
+* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+.option klu
+
 * supplies and references
 vdda vdda rail {vdd}
 vddd vddd rail {vdd}
@@ -41,7 +44,10 @@ cl_done done 0 10f
 .save v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) v(xdut.nbias) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) i(vcm_src)
 
 * one run only: in batch mode ngspice would run the analysis again after the control section
+* ngspice drops trtol to 1 when a circuit holds XSPICE devices, meant for analog code models. Here they are
+* only the controller and its bridges, whose edges are breakpoints, so the block benches' default of 7 stands.
 .control
+set xtrtol=7
 run
 linearize v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) v(xdut.nbias)
 set wr_singlescale

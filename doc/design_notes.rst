@@ -269,6 +269,26 @@ Whole CI run on the extracted cdac
    with convert_dc taking 3107 to 3434 s beside the two smaller configurations, up to 57 minutes
    against the 60 minutes then set. The whole-circuit benches now have 90.
 
+Solver and step control of the whole-circuit runs
+   CI's own run of 752090f did not finish within its two hours, where the clean-clone run of d241f82
+   here had taken 119 minutes 50 seconds. Two settings that leave reltol at 1e-4 were then timed,
+   one ngspice thread a run as signoff sets it, four runs side by side. KLU in place of Sparse 1.3
+   took 41% off cdac_weights at tt (176 against 300 s, every figure the same to five digits) and
+   about a fifth off the whole circuit, but nothing off the comparator alone (26 against 27 s).
+   ngspice also lowers trtol from 7 to 1 in any circuit that holds an XSPICE device. That suits
+   analog code models, but the whole-circuit decks hold only the controller and its bridges, whose
+   edges are breakpoints. ``set xtrtol=7`` restores the truncation tolerance that every block bench
+   runs with and took 36% off the first 3.9 us of convert_dc at tt (416 against 651 s with KLU). On
+   the whole of convert_dc at ss_cold the eight codes were those of the CI run of d241f82 and power
+   moved by 0.02%. The line and end errors read 0.5727 and 0.2241 LSB with KLU and 0.5721 and 0.2372
+   LSB with both settings, against 0.5750 and 0.2241 LSB. Those two figures take the input at the
+   sampling instant after the source resistance, where the sampler's kick lands, so they move with
+   the time points. The run took 1002 s with both settings and 1566 s with KLU alone. wakeup at
+   ff_hot gave the same codes and wake time and 0.725 uA of power-down current against 0.712 uA,
+   which integrates the clock buffer's spikes. The whole-circuit decks and every bench that holds
+   the extracted cdac now use KLU, except comparator_noise (.noise needs Sparse), and the
+   whole-circuit decks set xtrtol.
+
 Controller and flow
 -------------------
 

@@ -18,9 +18,8 @@ def transistor_codes(folder, vdd):
     link.symlink_to(image)
     # ngspice lowers the case of a path in sim_args, so the image is reached through a link here
     top = deck.top_level().replace(str(image), "./tavac_control.vvp")
-    # with the cdac extracted, one conversion run takes up to an hour while the other benches share the
-    # cores, inside the bench's own 90 minutes
-    deck.run("convert_dc", top + "\n" + deck.body(deck.ROOT / "benches" / "convert_dc.sp"), folder, minutes=85)
+    # inside the bench's own 45 minutes
+    deck.run("convert_dc", top + "\n" + deck.body(deck.ROOT / "benches" / "convert_dc.sp"), folder, minutes=40)
     found = measure.conversions(measure.read_trace(folder / measure.TRACE), vdd)
     if len(found) != 8:
         raise measure.MeasureError(f"{len(found)} conversions, not 8")

@@ -267,7 +267,7 @@ Whole CI run on the extracted cdac
    ss_hot and the wake time were unchanged). The runs stay at 1e-4, and the whole run stays over
    the 75 minutes: the clean-clone run of d241f82 took 119 minutes 50 seconds and 757 CPU minutes,
    with convert_dc taking 3107 to 3434 s beside the two smaller configurations, up to 57 minutes
-   against the 60 minutes then set. The whole-circuit benches now have 90.
+   against the 60 minutes then set. The whole-circuit benches were then given 90.
 
 Solver and step control of the whole-circuit runs
    CI's own run of 752090f did not finish within its two hours, where the clean-clone run of d241f82
@@ -328,3 +328,77 @@ INL on a coarse ramp
    The first INL plot used a ramp of 16 points per LSB, so every transition level was rounded to
    1/16 LSB and several capacitor draws tied for the largest INL; the chosen draw then depended on
    the order of the draws. The ramp now has 64 points per LSB.
+
+Run history
+-----------
+
+The figures of the README and the datasheet come from one ``bash .ci/run`` on a clean clone of
+commit d241f82 (signoff 1.6c), beside a copy of ../shared and with an empty HOME. It exited 0, all
+three configurations ended SIGNOFF PASS, every row was met but the two stretch rows, and the five
+planted faults were caught:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Fault
+     - Figure in that run
+   * - bottom-plate route under the TOP trunk (signoff/cdac.toml)
+     - cdac_weight_error 0.40 to 0.68 LSB against 0.25 LSB
+   * - one-unit bridge, in the layout's size table and the schematic
+     - model SNDR 55.8 to 56.5 dB against 58 dB
+   * - bit 8's VREFP switch at one unit's width, in both
+     - DAC time constant 2.5 to 5.1 ns against 1 ns
+   * - data loaded on the last repeat
+     - logic_bench fails
+   * - latch cross-coupled gate on the wrong side (signoff/comparator.toml)
+     - caught
+
+The whole run took 119 minutes 50 seconds and 757 CPU minutes on 8 cores. Analysis seconds of each
+whole-circuit run, from its own ``rusage time``, with one thread a run and up to eight runs side by
+side, the first ones beside the two smaller configurations:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - convert_dc (8.9 us)
+     - 3434
+     - 3244
+     - 3107
+     - 3216
+   * - supply_ripple (9.9 us)
+     - 3214
+     - 2987
+     - 2891
+     - 2875
+   * - wakeup (4.9 us)
+     - 1476
+     - 1396
+     - 1427
+     - 1377
+   * - agreement's convert_dc (8.9 us)
+     - 2103
+     -
+     -
+     -
+
+With the cdac on its schematic convert_dc and supply_ripple had taken about 1200 to 1360 s alone.
+The time-outs of the whole-circuit benches were then raised from 60 to 90 minutes. Once KLU and
+``xtrtol`` had halved the runs (see Solver and step control of the whole-circuit runs), those of
+convert_dc, supply_ripple, wakeup and agreement were set to 45 minutes, and transitions kept 90.
+CI's own run of 752090f did not finish within its two hours.
+
+``make transitions`` gave the ideal code at all 14 levels in all 12 cases at 8a21098, before the
+break-before-make decode and the sampler changes. Started again on a later design while a CI run
+shared the cores, every one of its runs hit signoff's 30-minute time-out. Six of its cases were
+then run one by one on 9f08c4e (tt, ss_hot and ff_hot at VCM, ss_cold at VCM and VCM - 0.15 V,
+ff_hot at VCM - 0.15 V), and all six gave the ideal code at all 14 levels, the largest error from
+the ideal mean code being 0.005 LSB. A run took 1460 to 1690 analysis seconds with up to eight
+side by side. The other six cases were not run on that design, and neither ``make transitions``
+nor ``make crossed`` has been run on the drawn cdac.

@@ -1,13 +1,13 @@
 TAVAC datasheet
 ===============
 
-TAVAC is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 1.8 V devices, made for the
-column readout of an X-ray flat-panel chip, with one converter for each photodiode column. The
-input is sampled on the bottom plates of a split capacitor DAC through bootstrapped switches, and
-the conversion uses VCM-based switching. After the ten bit decisions the comparator repeats its
-last comparison four times, and the ones among the repeats are added to the code, so DATA carries
-two fractional bits and the comparator's noise is averaged instead of being paid for in comparator
-power. There is no trim, and every figure below is untrimmed.
+TAVAC is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 1.8 V devices for the column
+readout of an X-ray flat-panel chip, with one converter for each photodiode column. The input is
+sampled on the bottom plates of a split capacitor DAC through bootstrapped switches, and the
+conversion uses VCM-based switching. After the ten bit decisions the comparator repeats its last
+comparison four times, and the ones among the repeats are added to the code, so that the
+comparator's noise is averaged instead of being paid for in comparator power. There is no trim, and
+every figure below is untrimmed.
 
 Block diagram
 -------------
@@ -53,37 +53,6 @@ The comparator (preamplifier and latch) and the cdac are drawn, and every simula
 that involves them comes from their extracted netlists, with the sampler and the bias on their
 schematics.
 
-Layout
-------
-
-The cdac is drawn by layout/cdac.py (gdstk) as one side, which the top level instances twice. Its
-47 units and the bridge sit in one array of 3 x 3 um MIMs at a pitch of 5.5 x 4.9 um with a ring of
-42 dummy units on VSS. The top segment (bits 8 to 4 and the bridge) fills a block of 4 x 8 sites.
-Bits 8 and 7 fill whole columns about its centre, and bits 6, 5 and 4 share the two middle columns
-with the bridge, each of bits 8 to 5 about the block's centre in both directions. The LSB segment
-(bits 3 to 0 and the termination) fills a block of 4 x 4 sites of its own in the same way, and a
-column of dummies separates every TOP capm from every LSBTOP capm. The plates of one bit that
-follow each other up a column join on metal3, so one metal2 track leaves each run of plates, and
-only the tracks of the middle columns pass under a plate of another bit: a coupling between two
-bottom plates draws charge from the references at every decision (cdac_charge). Every MIM, the
-bridge and the termination included, has a metal4 strap over the same share of its capm. No
-bottom-plate wire runs under a TOP or LSBTOP strap, the bridge's link to LSBTOP runs in the lane
-above it, where no bottom plate is joined, and a metal3 VSS shield lies under the TOP run to the
-reset switch.
-
-The nine bit switch cells are drawn by one function from a width table, in a row below the array,
-with the sample complements, the late-sample delay, the top-plate reset switches and the
-termination switches in a cell of their own between bits 4 and 3. A channel of metal3 tracks joins
-each bottom plate to its switch cell, and neither TOP nor LSBTOP crosses a track.
-
-Magic's sky130 tech file has no capacitance rule for capm, so the coupling between the top plates
-of neighbouring MIMs is not extracted and metal4 drawn over capm reads as plate capacitance that
-silicon lacks. Beside the MIMs themselves, the extraction puts 0.67 to 0.73 fF a unit between each
-bottom plate and its top plate on bits 8 to 4 and 2 to 0 (about 3.5% of a unit), part of it that
-reading; bit 3, under the LSBTOP trunk, has 0.87 fF a unit. The equal straps keep the error in
-every weight's ratio, and the dummy column keeps TOP and LSBTOP units from facing each other, but
-the absolute weights of the extracted array are up to about 3.5% higher than silicon's.
-
 Ports
 -----
 
@@ -98,7 +67,7 @@ Ports
    * - VINP, VINN
      - in
      - 0.3 to 1.5 V
-     - differential input, 2.4 Vpp full scale
+     - differential input, 2.4 Vpp full scale at 0.9 V common mode (see Input range)
    * - VREFP, VREFN, VCM
      - in
      - 1.5, 0.3 and 0.9 V
@@ -127,6 +96,11 @@ Ports
 One LSB is 2.34 mV (2.4 V over 1024 codes). DATA = 4 x (code with bit 0 cleared) + S, where S
 (0 to 4) counts the ones among the four repeats of comparison 10. With a noiseless comparator S is
 0 or 4 and DATA is four times the 10-bit code.
+
+The repeats refine only the transitions that comparison 10 decides, which are those between an even
+code 2k and the odd code 2k + 1. Across such a transition DATA takes the values 8k to 8k + 4 as the
+share of ones among the repeats grows. The even transitions are decided by comparisons 1 to 9, and
+there DATA steps by a whole LSB, from 8k + 4 to 8k + 8.
 
 Conversion timing
 -----------------
@@ -241,37 +215,78 @@ and VCM are the testbench's ideal sources behind 10 ohm, and they do not move wi
      -
 
 The corners are tt (typical, 27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V, high R and C), ss_hot
-(slow, 85 C, 1.62 V, high R and C) and ff_hot (fast, 85 C, 1.98 V, low R and C). Seven crossed
-corners (fast at -20 C, fast at 85 C and 1.62 V, slow at -20 C and 1.98 V, slow with low R and C,
-fast with high R and C, and the two skewed processes at -20 C) are run on the block benches by
-``make crossed``.
+(slow, 85 C, 1.62 V, high R and C) and ff_hot (fast, 85 C, 1.98 V, low R and C).
+
+Input range
+~~~~~~~~~~~
+
+Both pins must stay within 0.3 to 1.5 V, so the full scale of 2.4 Vpp is reached only at an input
+common mode of 0.9 V. Away from it the differential range shrinks by twice the shift of the common
+mode:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Input common mode (V)
+     - Differential range (V)
+     - Share of full scale
+     - Either side of mid-scale (LSB)
+   * - 0.75
+     - -0.9 to +0.9
+     - 75%
+     - 384
+   * - 0.8
+     - -1.0 to +1.0
+     - 83%
+     - 427
+   * - 0.9
+     - -1.2 to +1.2
+     - 100%
+     - 512
+   * - 1.0
+     - -1.0 to +1.0
+     - 83%
+     - 427
+   * - 1.05
+     - -0.9 to +0.9
+     - 75%
+     - 384
+
+The bottom plates sample the input and then move to VCM, so the sampled top plates sit near
+VCM - 0.93 x (input common mode - VCM), from 1.04 V at 0.75 V down to 0.76 V at 1.05 V. Over that
+span the preamplifier's gain and bandwidth rows and the settling rows of comparator_settle are met.
+Conversions of the whole circuit at the largest levels of this table at an input common mode of
+0.75 or 1.05 V (VCM +/- 0.15 V) have not been run yet.
 
 Electrical characteristics
 --------------------------
 
-Figures are from one run of .ci/run on a clean clone of commit d241f82 (signoff 1.6c, SIGNOFF PASS
-on all three configurations, 120 minutes on 8 cores), except where a row names a make target.
-"Extracted" means the extracted comparator
-and cdac with the sampler and the bias on their schematics, "schematic" a block bench with no drawn
-block, and "model" the behavioural model, whose parameters come from block simulations that the
-same run makes at the same corner. Min and max are over the four corners, and typ is tt. Comparator
-noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
-are silent in transient.
+Figures are from the clean-clone run of .ci/run on commit d241f82 (signoff 1.6c, SIGNOFF PASS on
+all three configurations), except where a row names a make target. "Extracted" means the extracted
+comparator and cdac with the sampler and the bias on their schematics, and "model" the behavioural
+model, whose parameters come from block simulations that the same run makes at the same corner. Min
+and max are over the four corners, and typ is tt. Margin is that of the worst corner, and "own"
+marks a row of signoff/tavac.toml that the specification does not hold. Comparator noise is an
+estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 9 9 9 10 9 22
+   :widths: 28 7 8 7 10 10 6 24
 
    * - Parameter
      - Min
      - Typ
      - Max
      - Limit
+     - Margin
      - Unit
      - Source
    * - Resolution
      -
      - 10
+     -
      -
      -
      - bits
@@ -281,20 +296,23 @@ are silent in transient.
      - 0.571
      - 0.575
      - 2
+     - 71%
      - LSB
      - convert_dc, extracted
    * - End codes against ideal
      - 0.184
      - 0.302
      - 0.302
-     - 4
+     - 4 (own)
+     - 92%
      - LSB
      - convert_dc, extracted
    * - SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats
-     - 59.33 (ff_hot)
+     - 59.33
      - 59.93
      - 60.35
      - 58 (60 stretch)
+     - 1.33 dB (stretch missed at ff_hot and tt)
      - dB
      - model
    * - SNDR with a single LSB decision
@@ -302,13 +320,15 @@ are silent in transient.
      - 59.16
      - 59.62
      -
+     -
      - dB
      - model
    * - Averaging gain of the four repeats
      - 0.73
      - 0.76
      - 0.88
-     - 1.5 (stretch, missed)
+     - 1.5 (stretch)
+     - missed
      - dB
      - model
    * - DNL, INL of the worst capacitor draw
@@ -316,19 +336,30 @@ are silent in transient.
      - 0.22, 0.55
      -
      -
+     -
      - LSB
      - model at ff_hot, ``make plots``
+   * - Largest major-carry error of the drawn array alone
+     - 0.076
+     -
+     - 0.181
+     - 0.25
+     - 28%
+     - LSB
+     - cdac_weights on Magic's netlist of the array (signoff/cdac.toml)
    * - Comparator offset sigma, 30 mismatch samples at ss_cold
      -
      - 2.26
      -
      - 4
+     - 44%
      - mV
      - comparator_offset, extracted
    * - Comparator offset sigma, 20 mismatch runs at each corner
      - 2.55
      - 2.58
      - 2.81
+     -
      -
      - mV
      - model's own runs, extracted
@@ -337,62 +368,31 @@ are silent in transient.
      - 0.093
      - 0.109
      - 0.35 (ss_hot, 0.103)
+     - 71%
      - LSB rms
      - comparator_noise deck, extracted, estimate from .noise (the row at ss_hot, the other corners through the model bench)
-   * - Supply ripple, 50 mVpp square at 4.1 MHz, mid-scale code movement over eight conversions
-     - 0
-     - 0
-     - 0
-     - 2
-     - LSB
-     - supply_ripple, extracted
-   * - PD release to the first conversion within 2 LSB
-     - 1.401
-     - 1.401
-     - 1.401
-     - 2
-     - us
-     - wakeup, extracted
-   * - First code after PD release against the settled code
-     - 0
-     - 0
-     - 0
-     - 2
-     - LSB
-     - wakeup, extracted
-   * - Bias start-up, PD release or a 10 us supply ramp, to 5%
-     - 0.025
-     - 0.032
-     - 0.047
-     - 1 (0.5 own)
-     - us
-     - bias_startup, schematic
-   * - Power, VDDA and the references, 1 MS/s
-     - 0.071
-     - 0.104
-     - 0.166
-     - 0.5 (tt)
-     - mW
-     - convert_dc, extracted
-   * - Power-down current, sum over VDDA, VDDD, VREFP, VREFN and VCM
-     - 0.19
-     - 0.23
-     - 0.71
-     - 2 (ff_hot)
-     - uA
-     - wakeup, extracted
-   * - Model against transistors, eight DC codes
-     -
+   * - Wrong decisions half an LSB from the 256 and 128 LSB steps, input CM 0.75, 0.9 and 1.05 V
      - 0
      -
-     - 1
+     - 0
+     - 0 (own)
+     -
+     -
+     - comparator_settle, extracted, three corners
+   * - Residue error 25 ns after the 256 and 128 LSB steps, input CM 0.75, 0.9 and 1.05 V
+     - 0.008
+     -
+     - 0.126
+     - 0.25 (own)
+     - 50%
      - LSB
-     - agreement, model and extracted
+     - comparator_settle, extracted, three corners
    * - DAC time constant after the 256 LSB step
      - 0.51
      -
      - 0.87
      - 1 (own)
+     - 13%
      - ns
      - cdac_settle, extracted, three corners
    * - Tracking time constant after a full-scale input step
@@ -400,164 +400,148 @@ are silent in transient.
      -
      - 1.95
      - 10 (own)
+     - 80%
      - ns
      - sampler_track, extracted cdac, three corners
-   * - Residue error 25 ns after the 256 and 128 LSB steps, input CM 0.75 to 1.05 V
-     - 0.008
-     -
-     - 0.126
-     - 0.25 (own)
+   * - Supply ripple, 50 mVpp square at 4.1 MHz, mid-scale code movement over eight conversions
+     - 0
+     - 0
+     - 0
+     - 2
+     - 100%
      - LSB
-     - comparator_settle, extracted, three corners
+     - supply_ripple, extracted
+   * - Mid-scale code against ideal, quiet ripple conversion and settled wake-up conversion
+     -
+     - 0.001
+     - 0.001
+     - 4 (own)
+     - 100%
+     - LSB
+     - supply_ripple and wakeup, extracted
+   * - PD release to the first conversion within 2 LSB
+     - 1.401
+     - 1.401
+     - 1.401
+     - 2
+     - 30%
+     - us
+     - wakeup, extracted
+   * - First code after PD release against the settled code
+     - 0
+     - 0
+     - 0
+     - 2 (own)
+     - 100%
+     - LSB
+     - wakeup, extracted
+   * - Bias start-up, PD release or a 10 us supply ramp, to 5%
+     - 0.025
+     - 0.032
+     - 0.047
+     - 1 (0.5 own)
+     - 95% (91%)
+     - us
+     - bias_startup, schematic
+   * - Power, VDDA and the references, 1 MS/s
+     - 0.071
+     - 0.104
+     - 0.166
+     - 0.5 (tt)
+     - 79%
+     - mW
+     - convert_dc, extracted
+   * - Power-down current of the analog blocks and the kit buffers, sum over VDDA, VDDD, VREFP, VREFN and VCM
+     - 0.19
+     - 0.23
+     - 0.71
+     - 2 (ff_hot)
+     - 64%
+     - uA
+     - wakeup, extracted, controller leakage not included (see Power)
+   * - Model against transistors, eight DC codes
+     -
+     - 0
+     -
+     - 1
+     - 100%
+     - LSB
+     - agreement, model and extracted
    * - Preamplifier gain at top-plate CM 0.9 V
      - 7.88
      - 9.79
      - 9.95
      -
      -
+     -
+     - preamp_range, extracted
+   * - Preamplifier gain change at top-plate CM 0.76 and 1.04 V
+     - 0.3
+     -
+     - 4.2
+     - 20 (own)
+     - 79%
+     - %
      - preamp_range, extracted
    * - Preamplifier 3 dB bandwidth, lowest over top-plate CM 0.76 to 1.04 V
      - 61
      - 71
      - 87
      -
+     -
      - MHz
+     - preamp_range, extracted
+   * - Preamplifier bandwidth change at top-plate CM 0.76 and 1.04 V
+     - 2.8
+     -
+     - 6.9
+     - 20 (own)
+     - 66%
+     - %
      - preamp_range, extracted
    * - Largest voltage across a sampler device
      - 1.66
      -
      - 2.02
      - VDDA
+     - exceeded by 0.04 to 0.07 V
      - V
-     - sampler_track, schematic, three corners (VDDA + 0.04 to 0.07 V)
+     - sampler_track, schematic, three corners
    * - Charge per conversion from VREFP, and returned to VREFN
      -
      - 0.689, 0.663
      -
      - 0.7 (own, VREFP)
+     - 1.5%
      - pC
      - cdac_charge, extracted, tt
+   * - Controller setup and hold slack, 5% derate
+     -
+     - 12.118, 0.095
+     -
+     - 0
+     -
+     - ns
+     - routed layout, slow and fast Liberty corners
+   * - Logic bench failures, unknown outputs after reset, routing violations
+     -
+     - 0, 0, 0
+     -
+     - 0
+     -
+     -
+     - RTL in Icarus, routed layout
 
-The ideal quantisation of a noiseless conversion gives the 0.57 LSB line error: the eight DC
-levels sit at fractions of an LSB, and with silent devices the four repeats always agree. The
-residue figures add each pair of inputs half an LSB either side of a step, so they also carry the
+
+The 0.57 LSB line error is the ideal quantisation of a noiseless conversion: the eight DC levels
+sit at fractions of an LSB, and with silent devices the four repeats always agree. The residue
+figures add each pair of inputs half an LSB either side of a step, so they also carry the
 comparator's own mismatch-free offset. cdac_settle, sampler_track and comparator_settle run at
 ss_cold, ss_hot and ff_hot only, where settling is slowest or fastest.
 
-Margins
-~~~~~~~
-
-Every locked row and every own row of signoff/tavac.toml, at its worst corner. The margin of a row
-with an upper limit is (limit - figure) / limit. Rows whose limit is zero (wrong decisions, logic
-failures, routing violations) have no ratio and are met at zero. SNDR is a ratio already: 1.33 dB
-above 58 dB means that the noise and distortion may grow by 36% before the row fails.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 18 14 14 20
-
-   * - Row
-     - Worst figure
-     - Limit
-     - Margin
-     - Corner
-   * - reference_charge (own)
-     - 0.689 pC
-     - 0.7 pC
-     - 1.5%
-     - tt
-   * - dac_time_constant (own)
-     - 0.867 ns
-     - 1 ns
-     - 13%
-     - ss_cold
-   * - wakeup
-     - 1.401 us
-     - 2 us
-     - 30%
-     - every corner
-   * - comparator_offset
-     - 2.26 mV
-     - 4 mV
-     - 44%
-     - ss_cold
-   * - residue_128 (own)
-     - 0.126 LSB
-     - 0.25 LSB
-     - 50%
-     - ss_hot, input CM 0.75 V
-   * - residue_256 (own)
-     - 0.101 LSB
-     - 0.25 LSB
-     - 59%
-     - ss_hot, input CM 0.75 V
-   * - powerdown_current
-     - 0.71 uA
-     - 2 uA
-     - 64%
-     - ff_hot
-   * - preamp_bandwidth_range (own)
-     - 6.9%
-     - 20%
-     - 66%
-     - ss_cold
-   * - comparator_noise
-     - 0.103 LSB
-     - 0.35 LSB
-     - 71%
-     - ss_hot
-   * - dc_transfer
-     - 0.575 LSB
-     - 2 LSB
-     - 71%
-     - ss_cold
-   * - preamp_gain_range (own)
-     - 4.2%
-     - 20%
-     - 79%
-     - ss_cold
-   * - power
-     - 0.104 mW
-     - 0.5 mW
-     - 79%
-     - tt
-   * - tracking_time_constant (own)
-     - 1.95 ns
-     - 10 ns
-     - 80%
-     - ss_cold
-   * - bias_startup_holdoff (own), bias_startup
-     - 0.047 us
-     - 0.5 us, 1 us
-     - 91%, 95%
-     - ss_cold
-   * - dc_end_codes (own)
-     - 0.302 LSB
-     - 4 LSB
-     - 92%
-     - tt
-   * - supply_ripple, model_agreement, wakeup_first_code, ripple_quiet_code, wakeup_settled_code
-     - 0 to 0.001 LSB
-     - 1 to 4 LSB
-     - 100%
-     - every corner
-   * - sndr
-     - 59.33 dB
-     - 58 dB
-     - 1.33 dB
-     - ff_hot
-   * - flow_setup, flow_hold
-     - 12.118 ns, 0.095 ns
-     - 0 ns
-     - slack
-     - slow, fast Liberty corners
-
-reference_charge is a guard on the break-before-make decode: its bound lay between the
-interlocked decode (0.560 pC on the schematic) and the decode that made before it broke (0.811 pC).
-The bottom-plate parasitics of the first drawn array raised the interlocked decode's figure to
-0.783 pC; the array drawn in columns of one bit, with one track a run of plates, brings it to
-0.689 pC (doc/design_notes.rst).
-
+The reference charge row guards the break-before-make decode. Its bound lies between the
+interlocked decode (0.560 pC on the schematic) and the decode that made before it broke (0.811 pC),
+and the bottom-plate parasitics of the drawn array take up most of the difference (doc/design_notes.rst).
 
 Column spread
 -------------
@@ -640,11 +624,14 @@ drawn cdac's wiring adds about 6 uW to VDDA and 0.15 uW to the references agains
      - 5.4
 
 The specification counts analog blocks only. The controller runs in Icarus in every whole-circuit
-bench, so its own power is not simulated. The flow's Liberty power report gives its cells'
-leakage at the fast corner (ff, 100 C, 1.95 V) as 5.3 uW, 2.7 uA from VDDD, which neither the power
-row nor the power-down row counts.
+bench, so its own power is not simulated, and VDDD carries only the kit buffers there.
 
-Power-down current, extracted, in uA:
+The power-down current row counts the analog blocks and the kit buffers between the controller and
+the circuit, as the specification counts power. It is the sum over the pins below, taken over the
+last microsecond of power-down in wakeup (extracted). The controller's own leakage is not in it.
+The flow's Liberty power report gives the leakage of the controller's cells at the fast Liberty
+corner (ff, 100 C, 1.95 V) as 5.3 uW, which is 2.7 uA from VDDD beside the 0.71 uA of the row at
+ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -670,11 +657,192 @@ Power-down current, extracted, in uA:
      - under 0.0001
      - under 0.0001
      - 0.0002
-   * - Sum (pd_current_ua)
+   * - Sum, as the row counts it (pd_current_ua)
      - 0.229
      - 0.186
      - 0.200
      - 0.712
+   * - VDDD: controller cells, Liberty leakage at ff, 100 C, 1.95 V (not counted)
+     -
+     -
+     -
+     - 2.7
+
+Crossed corners
+---------------
+
+``make crossed`` runs the block benches (bias_startup, sampler_track, cdac_settle, comparator_noise
+and comparator_settle at VCM) at seven corners that the locked ones leave out. The figures below are
+from its last run, with the extracted comparator, the schematic cdac, the break-before-make decode
+and the resized sampler of ce48dd3. It has not been run on the drawn cdac. Every figure that a row
+holds at the locked corners met that row's limit there too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 8 9 9 9 9 8 8
+
+   * - Figure
+     - Row limit
+     - ff_cold
+     - ff_hot, 1.62 V
+     - ss_cold, 1.98 V
+     - ss_cold, low R and C
+     - ff_hot, high R and C
+     - sf_cold
+     - fs_cold
+   * - bias_startup settle_us
+     - 1 us
+     - 0.024
+     - 0.031
+     - 0.029
+     - 0.042
+     - 0.029
+     - 0.042
+     - 0.042
+   * - sampler_track track_tau_ns
+     - 10 ns
+     - 0.54
+     - 0.85
+     - 0.80
+     - 1.09
+     - 0.75
+     - 1.33
+     - 1.08
+   * - sampler_track sampler_excess_v
+     -
+     - 0.048
+     - 0.038
+     - 0.052
+     - 0.070
+     - 0.043
+     - 0.053
+     - 0.050
+   * - cdac_settle dac_tau_ns
+     - 1 ns
+     - 0.38
+     - 0.45
+     - 0.59
+     - 0.62
+     - 0.40
+     - 0.53
+     - 0.53
+   * - comparator_noise noise_lsb (estimate from .noise)
+     - 0.35 LSB
+     - 0.082
+     - 0.109
+     - 0.082
+     - 0.088
+     - 0.102
+     - 0.083
+     - 0.082
+   * - comparator_settle residue_256_lsb
+     - 0.25 LSB
+     - 0.028
+     - 0.033
+     - 0.010
+     - 0.050
+     - 0.020
+     - 0.060
+     - 0.027
+   * - comparator_settle residue_128_lsb
+     - 0.25 LSB
+     - 0.043
+     - 0.054
+     - 0.029
+     - 0.075
+     - 0.029
+     - 0.038
+     - 0.044
+   * - comparator_settle decisions_wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The corners are fast at -20 C, fast at 85 C and 1.62 V, slow at -20 C and 1.98 V, slow with low R
+and C, fast with high R and C, and the two skewed processes at -20 C and 1.62 V
+(benches/crossed/corners.toml). cdac_settle's drift 20 ns after a one-sided 256 LSB step
+(settle_msb_lsb, no row) reaches 0.63 LSB at ss_cold with low R and C and 0.60 LSB at sf_cold. It
+comes from the saturated preamplifier's gate charge and does not reach the decisions
+(doc/design_notes.rst). The latch's decision time in comparator_settle is longest at ss_cold with
+low R and C, 3.8 ns of the 25 ns half cycle.
+
+Layout
+------
+
+layout/comparator.py draws the preamplifier and the latch with gdstk from one table of device sizes
+and one short floorplan per cell. The preamplifier's input pair is four 8 um fingers a side in an
+AABBBBAA row with dummies at both ends, its diode loads and bleeds are mirrored beside it, and its
+tail is two 5 um fingers, the width of the bias diode that it copies. The latch's input pair and
+both cross-coupled pairs are interdigitated. Every latch row that holds both halves is
+point-symmetric (rotated by 180 degrees with P and N exchanged it maps onto itself), its met2 tracks
+are centred on the row, and rail strips on poly, li1 and met2 shield one row from the next, so that
+every coupling into DP/DN, SP/SN, IP/IN and OUTP/OUTN is matched by its mirror within 10% or
+0.02 fF. Substrate and n-well tap rings surround each cell. The mismatch-free offset of the
+extracted comparator is -0.06 to -0.08 mV over the four corners (schematic -0.08 to 0.01 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 22 20 22
+
+   * - Cell
+     - Area
+     - Wiring capacitance (Magic)
+     - DRC (KLayout and Magic)
+     - LVS (netgen)
+   * - preamp
+     - 594.6 um2
+     - 81.3 fF
+     - no violation
+     - 9 devices and 7 ports match
+   * - latch
+     - 567.5 um2
+     - 126.5 fF
+     - no violation
+     - 23 devices and 7 ports match
+   * - cdac (one side)
+     - 12745 um2
+     - 1304 fF
+     - no violation
+     - 289 devices and 28 ports match
+
+The cdac is drawn by layout/cdac.py (gdstk) as one side, which the top level instances twice. Its
+47 units and the bridge sit in one array of 3 x 3 um MIMs at a pitch of 5.5 x 4.9 um with a ring of
+42 dummy units on VSS. The top segment (bits 8 to 4 and the bridge) fills a block of 4 x 8 sites.
+Bits 8 and 7 fill whole columns about its centre, and bits 6, 5 and 4 share the two middle columns
+with the bridge, each of bits 8 to 5 about the block's centre in both directions. The LSB segment
+(bits 3 to 0 and the termination) fills a block of 4 x 4 sites of its own in the same way, and a
+column of dummies separates every TOP capm from every LSBTOP capm. The plates of one bit that
+follow each other up a column join on metal3, so one metal2 track leaves each run of plates, and
+only the tracks of the middle columns pass under a plate of another bit: a coupling between two
+bottom plates draws charge from the references at every decision (cdac_charge). Every MIM, the
+bridge and the termination included, has a metal4 strap over the same share of its capm. No
+bottom-plate wire runs under a TOP or LSBTOP strap, the bridge's link to LSBTOP runs in the lane
+above it, where no bottom plate is joined, and a metal3 VSS shield lies under the TOP run to the
+reset switch.
+
+The nine bit switch cells are drawn by one function from a width table, in a row below the array,
+with the sample complements, the late-sample delay, the top-plate reset switches and the
+termination switches in a cell of their own between bits 4 and 3. A channel of metal3 tracks joins
+each bottom plate to its switch cell, and neither TOP nor LSBTOP crosses a track.
+
+Magic's sky130 tech file has no capacitance rule for capm, so the coupling between the top plates
+of neighbouring MIMs is not extracted and metal4 drawn over capm reads as plate capacitance that
+silicon lacks. Beside the MIMs themselves, the extraction puts 0.67 to 0.73 fF a unit between each
+bottom plate and its top plate on bits 8 to 4 and 2 to 0 (about 3.5% of a unit), part of it that
+reading; bit 3, under the LSBTOP trunk, has 0.87 fF a unit. The equal straps keep the error in
+every weight's ratio, and the dummy column keeps TOP and LSBTOP units from facing each other, but
+the absolute weights of the extracted array are up to about 3.5% higher than silicon's.
+
+The converter's benches simulate the cdac's extraction with its parallel fingers and the MIM units
+of each bit merged, and with the couplings between two nets off the signal path moved to ground
+(layout/decouple.py), which takes about a fifth off every whole-circuit run. Every coupling into
+TOP, LSBTOP and the bottom plates is kept, and signoff/cdac.toml judges the array alone on Magic's
+own netlist.
 
 Curves
 ------
@@ -725,34 +893,27 @@ Limits and open points
   ``make plots`` at ff_hot the repeats gain 1.51 dB at 0.30 LSB, where the SNDR with the repeats
   is 58.09 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
   met. No resizing of the comparator for it has been tried.
+- The model-SNDR stretch row is missed at ff_hot (59.33 dB) and tt (59.93 dB) against 60 dB with
+  the drawn array's weights, whose largest major-carry error is 0.18 LSB at ff_hot. It was met at
+  60.03 dB with the weights counted from the schematic's capacitors. No trim of the array for it
+  has been tried.
 - The largest voltage across a sampler device is VDDA + 0.04 to 0.07 V for under a nanosecond at
   the SAMPLE edges, and up to 0.07 V of it is the overshoot of SAMPLE itself from its kit buffer.
   The kit documents no rating of its 1.8 V devices under $PDK_ROOT that allows it.
-- reference_charge is met with 1.5% to spare (0.689 pC against the own row's 0.7 pC at tt). Each
-  side's bottom plates still carry about 23 fF between each other and 127 fF to quiet nets in the
-  extraction, which the references charge at every move.
-- The comparator and the cdac are drawn. The sampler and the bias are schematics with junction
-  areas and estimated wire loads. The sampler's four nfets on BOOT need an isolated p-well on CBOT
-  inside a deep n-well on CTOP, which its schematic assumes.
-- The converter's benches simulate the cdac's extraction with parallel fingers merged and the
-  couplings between two nets off the signal path moved to ground. Every coupling into TOP, LSBTOP
-  and the bottom plates is kept, and the array alone is judged on Magic's own netlist.
+- reference_charge is met with 1.5% to spare. Each side's bottom plates still carry about 23 fF
+  between each other and 127 fF to quiet nets in the extraction, which the references charge at
+  every move.
+- The sampler and the bias are not drawn. They are schematics with junction areas and estimated
+  wire loads, and the sampler's four nfets on BOOT need an isolated p-well on CBOT inside a deep
+  n-well on CTOP, which its schematic assumes.
 - Magic extracts no capacitance between the capm plates of neighbouring MIMs and reads metal4 over
   capm as plate capacitance (see Layout).
-- The model-SNDR stretch row is missed at ff_hot (59.33 dB) and tt (59.93 dB) against 60 dB with
-  the drawn array's weights, whose largest major-carry error is 0.18 LSB at ff_hot.
-- The whole run of .ci/run takes 120 minutes on 8 cores, against the 75 minutes aimed at; the
-  whole-circuit runs take 48 to 57 minutes each with eight side by side (doc/design_notes.rst).
-- ``make transitions`` and ``make crossed`` were not run on the drawn cdac; their results in the
-  README are from the schematic cdac.
-- The input common-mode range VCM +/- 0.15 V is tested by the settling rows at the three common
-  modes. The whole circuit half an LSB either side of the major transitions gave the ideal code in
-  six cases on this design (tt, ss_hot and ff_hot at VCM, ss_cold at VCM and VCM - 0.15 V, ff_hot
-  at VCM - 0.15 V); VCM + 0.15 V was not run on it, and a full-scale conversion at a shifted common
-  mode was not run.
+- Conversions at the largest levels at an input common mode of VCM +/- 0.15 V have not been run
+  (see Input range). ``make transitions`` and ``make crossed`` have not been run on the drawn cdac.
 - The references and VCM are ideal sources behind 10 ohm in every bench. The charge that the
   arrays draw is given above for the reference buffers that the panel must provide.
-- There is no trim: the column offset of about 1.5 LSB rms is left to the panel's offset correction.
+- The column offset of about 1.5 LSB rms is left to the panel's offset correction, since there is
+  no trim.
 - PD clears DATA, so codes must be read before PD is asserted.
 - The controller's power and leakage are not simulated on transistors. Its Liberty leakage at the
   fast corner is given under Power.

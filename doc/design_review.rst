@@ -66,16 +66,19 @@ names the run that made it.
      - A 10-cycle wake hold-off let comparison 1 fire 0.73 us after PD release, before the bias
        row's 1 us.
      - major
-     - 15-cycle hold-off. Comparison 1 fires 1.025 us or more after release.
-     - logic bench checks the hold-off (failures = 0). wakeup: 1.776 us at every corner.
+     - A hold-off of 7 cycles after the two-flip-flop release of the reset (15 cycles at first,
+       shortened in F7), with an own row that holds bias start-up to 0.5 us. Comparison 1 fires
+       at least 0.62 us after release.
+     - The logic bench checks the hold-off (failures = 0). wakeup in the CI run of d241f82:
+       1.401 us at every corner. bias_startup: 0.025 to 0.047 us.
    * - 7
      - CI time was budgeted as one whole-circuit run, while the rows need thirteen.
      - major
      - CPU time budgeted per bench and corner. Circuit faults aimed at block benches and the
        model.
-     - CPU seconds of each bench and corner in the README: 431 to 514 s for convert_dc and
-       supply_ripple, 190 to 229 s for wakeup. One whole CI run with the three faults took 17 min
-       51 s on 8 cores.
+     - CPU seconds of each whole-circuit bench and corner in the design notes (Run history):
+       431 to 514 s for convert_dc and supply_ripple and 190 to 229 s for wakeup on the first
+       schematic, when one whole CI run with the three faults took 17 min 51 s on 8 cores.
    * - 8
      - Offset sizing leaves the comparator quieter than the 0.15 to 0.25 LSB target, where four
        repeats gain only about 1 dB.
@@ -163,7 +166,7 @@ extracted comparator unless the row says otherwise.
        (rows preamp_gain_range and preamp_bandwidth_range, 20%). comparator_settle at input common
        mode VCM and VCM +/- 0.15 V at ss_cold, ss_hot and ff_hot. ``make transitions`` at the same
        three common modes at 8a21098: the ideal code at all 14 levels in all 12 cases, largest
-       error 0.008 LSB. Six of the cases on the present design, the same (README).
+       error 0.008 LSB. Six of the cases on a later design, the same (design notes, Run history).
    * - F2
      - No row held DAC or preamp settling, and no convert_dc level puts a small residue right after
        a large one, so 1 to 2 LSB of settling error after the 256 LSB step would pass every row.
@@ -267,7 +270,7 @@ extracted comparator unless the row says otherwise.
        benches/whole_circuit.inc, holds the supplies, references, clock, PD, the macro, its loads
        and the saved vectors, and each deck keeps only its title, input, supply return, analysis
        and measures (tavac/deck.py writes the fixture out in place for the agreement bench, as
-       signoff does). Deck titles without colons. A cycle table in the README and the datasheet.
+       signoff does). Deck titles without colons. A cycle table in the datasheet.
      - The four decks run in the CI run on ce48dd3 with the fixture: convert_dc, supply_ripple and wakeup at four corners and agreement at tt, with the codes and figures of the datasheet.
 
 Review of the drawn comparator and the repairs
@@ -275,7 +278,7 @@ Review of the drawn comparator and the repairs
 
 The netlists, layout script, benches, model and documents were read again once the comparator was
 drawn, with operating-point and AC runs of the extracted preamp over 30 kit mismatch samples at
-ss_cold and ss_hot. The rows below are those that the cdac layout resolves.
+ss_cold and ss_hot. G1 and G2 are resolved by the drawn cdac, and G4 and G5 in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +313,23 @@ ss_cold and ss_hot. The rows below are those that the cdac layout resolves.
        at tt (CI run of d241f82) are 256.02, 128.00, 63.95, 31.96, 15.99, 8.08, 4.01, 2.00 and
        1.00 LSB, so no 32-code step remains, and the model and the transistors give the same eight
        DC codes at tt.
+   * - G4
+     - Either pin 0.3 to 1.5 V, an input common mode of 0.75 to 1.05 V and 2.4 Vpp of full scale
+       contradict each other: at 1.05 V the full scale needs 1.65 V on VINP.
+     - minor
+     - The datasheet gives the differential range at each input common mode with both pins
+       inside 0.3 to 1.5 V, from 2.4 Vpp at 0.9 V down to 1.8 Vpp at 0.75 and 1.05 V.
+     - Datasheet, Input range. The conversions at the largest of those levels at VCM +/- 0.15 V,
+       at ss_cold and ff_hot, are still to be run.
+   * - G5
+     - The power-down current was called the sum over every pin, but the controller runs in
+       Icarus, so VDDD carries only the kit buffers. The controller's Liberty leakage at the fast
+       corner is 2.7 uA from VDDD.
+     - minor
+     - The README and the datasheet say that the row counts the analog blocks and the kit
+       buffers, as the specification counts power, and give the controller's leakage beside it.
+     - README, Key figures, and datasheet, Power: 0.71 uA at ff_hot in the CI run of d241f82,
+       with 2.7 uA (5.3 uW) of controller leakage from the flow's Liberty power report beside it.
 
 Review of the cdac layout plan
 ------------------------------
@@ -378,7 +398,7 @@ calculations, before the array was drawn.
      - Whole-circuit runs were near signoff's 30-minute limit for one run, and extraction adds
        nodes to every one of them.
      - moderate
-     - minutes = 90 on the whole-circuit benches and agreement, 60 on cdac_charge. One extracted run of
+     - minutes = 45 on the whole-circuit benches and agreement, 60 on cdac_charge. One extracted run of
        each was timed at ss_cold before the CI run. The cdac's netlist in the converter's benches
        merges parallel fingers and moves couplings between nets off the signal path to ground,
        and its fingers are up to 6 um wide.
@@ -386,6 +406,6 @@ calculations, before the array was drawn.
        convert_dc 2617 s of analysis, supply_ripple over 45 minutes, wakeup 1152 s (the CI run of
        ce48dd3 gave 1251, 1334 and 532 s). In the CI run of d241f82, eight at a time on 8 cores
        beside the two smaller configurations: convert_dc 3107 to 3434 s, supply_ripple 2875 to
-       3214 s, wakeup 1377 to 1476 s, the agreement's convert_dc 2103 s. minutes is now 90 on the
-       whole-circuit benches. The whole CI run took 120 minutes, longer than the 75 minutes aimed
-       at (doc/design_notes.rst).
+       3214 s, wakeup 1377 to 1476 s, the agreement's convert_dc 2103 s. The whole CI run took 120
+       minutes, longer than the 75 minutes aimed at. KLU and ``xtrtol`` then halved the
+       whole-circuit runs, and minutes is now 45 on them (design notes).

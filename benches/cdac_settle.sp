@@ -4,38 +4,26 @@ one cdac side settling after 256 LSB and 1 LSB steps into the preamp
 .include ../cells/preamp.spice
 .include ../cells/bias.spice
 
-* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+* klu for the extracted cdac
 .option klu
 
-* supply and references
-vdda vdda 0 {vdd}
-vrefp refp_src 0 {vrefp}
-rrefp refp_src vrefp 10
-vrefn refn_src 0 {vrefn}
-rrefn refn_src vrefn 10
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 10
+* supply, references, drivers and parked controls
+.include block_bench.inc
 
-* input at mid-scale
+* mid-scale input
 vin in_src 0 {vcm}
 rin in_src vin 100
 
-* controls: track 20 to 170 ns, bit 8 up at 250 ns, bit 0 up at 350 ns
+* controls
+* track 20 to 170 ns, bit 8 up at 250 ns, bit 0 up at 350 ns
 vsample sample_src 0 pwl(0 0 20n 0 20.5n {vdd} 195n {vdd} 195.5n 0)
-rsample sample_src sample_in 50
-xbsample sample_in 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
+xdrive_sample sample_src sample vdda drive_buf2
 vtop top_src 0 pwl(0 0 20n 0 20.5n {vdd} 170n {vdd} 170.5n 0)
-rtop top_src top_in 50
-xbtop top_in 0 0 vdda vdda sample_top sky130_fd_sc_hd__buf_2
+xdrive_sample_top top_src sample_top vdda drive_buf2
 vhi8 hi8_src 0 pwl(0 0 250n 0 250.5n {vdd})
-rhi8 hi8_src hi8_in 50
-xbhi8 hi8_in 0 0 vdda vdda hi8 sky130_fd_sc_hd__buf_2
+xdrive_hi8 hi8_src hi8 vdda drive_buf2
 vhi0 hi0_src 0 pwl(0 0 350n 0 350.5n {vdd})
-rhi0 hi0_src hi0_in 50
-xbhi0 hi0_in 0 0 vdda vdda hi0 sky130_fd_sc_hd__buf_2
-vpark park_src 0 0
-rpark park_src park_in 50
-xbpark park_in 0 0 vdda vdda park sky130_fd_sc_hd__buf_2
+xdrive_hi0 hi0_src hi0 vdda drive_buf2
 
 * device under test and its neighbours
 xsamp vin sample boot vdda 0 sampler
@@ -52,14 +40,15 @@ coutn outn 0 10f
 .control
 run
 
-* DAC time constant from the area of the error after the 256 LSB step, timed from the control edge
+* dac time constant
+* from the area of the error after the 256 LSB step, timed from the control edge
 meas tran msb_start_v find v(top) at=249n
 meas tran msb_final_v find v(top) at=345n
 meas tran msb_area_vs integ v(top) from=250.25n to=345n
 let dac_tau_ns = (msb_final_v * 94.75e-9 - msb_area_vs) / (msb_final_v - msb_start_v) * 1e9
 echo "dac_tau_ns = $&dac_tau_ns"
 
-* settling error 20 ns after each control edge, in LSB of the 256 LSB step
+* error 20 ns after each edge
 let lsb = (msb_final_v - msb_start_v) / 256
 meas tran msb_at20_v find v(top) at=270.25n
 let settle_msb_lsb = abs(msb_at20_v - msb_final_v) / lsb

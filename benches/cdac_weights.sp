@@ -1,30 +1,24 @@
-cdac bit weights and top-plate attenuation from mirrored major-carry runs of both sides
+cdac bit weights from mirrored major-carry runs
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
 .include ../cells/preamp.spice
 .include ../cells/latch.spice
 .include ../cells/bias.spice
 
-* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+* klu for the extracted cdac
 .option klu
 
-* supply and references
-vdda vdda 0 {vdd}
-vrefp refp_src 0 {vrefp}
-rrefp refp_src vrefp 10
-vrefn refn_src 0 {vrefn}
-rrefn refn_src vrefn 10
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 10
+* supply, references, drivers and parked controls
+.include block_bench.inc
 
-* runs of 200 ns: the attenuation run, then bits 0 to 8
-* Every run resets the top plates with SAMPLE_TOP and SAMPLE high until 40 and 45 ns, takes its
+* run timing
+* the attenuation run comes first, then bits 0 to 8, 200 ns each. every run resets the top plates with SAMPLE_TOP and SAMPLE high until 40 and 45 ns, takes its
 * baseline over 95 to 105 ns, moves its bits at 110 ns, reads the residue over 145 to 155 ns and
-* returns the bits to VCM at 160 ns. The first run starts in reset so that the operating point has
+* returns the bits to VCM at 160 ns. the first run starts in reset so that the operating point has
 * the top plates tied to VCM.
 .param period=200n step=2.34375m
 
-* differential input of one LSB during the first sampling only
+* one-LSB input, first run only
 vinp inp_src 0 pwl(0 {vcm+step/2} 60n {vcm+step/2} 61n {vcm})
 rinp inp_src vinp 100
 vinn inn_src 0 pwl(0 {vcm-step/2} 60n {vcm-step/2} 61n {vcm})
@@ -32,13 +26,11 @@ rinn inn_src vinn 100
 
 * sampling controls
 vsample sample_src 0 pulse({vdd} 0 45n 0.5n 0.5n 154n {period})
-rsample sample_src sample_in 50
-xbsample sample_in 0 0 vdda vdda sample sky130_fd_sc_hd__buf_4
+xdrive_sample sample_src sample vdda drive_buf4
 xsamplerp vinp sample bootp vdda 0 sampler
 xsamplern vinn sample bootn vdda 0 sampler
 vsample_top sample_top_src 0 pulse({vdd} 0 40n 0.5n 0.5n 159n {period})
-rsample_top sample_top_src sample_top_in 50
-xbsample_top sample_top_in 0 0 vdda vdda sample_top sky130_fd_sc_hd__buf_2
+xdrive_sample_top sample_top_src sample_top vdda drive_buf2
 
 * bit controls
 * HI of bit i is high in its own run only, LO of bit j in the runs of every higher bit
@@ -60,47 +52,26 @@ vlo5 lo5_src 0 pulse(0 {vdd} {7*period+110n} 0.5n 0.5n 50n {period})
 vlo6 lo6_src 0 pulse(0 {vdd} {8*period+110n} 0.5n 0.5n 50n {period})
 vlo7 lo7_src 0 pulse(0 {vdd} {9*period+110n} 0.5n 0.5n 50n {period})
 vlo8 lo8_src 0 0
-rhi0 hi0_src hi0_in 50
-rhi1 hi1_src hi1_in 50
-rhi2 hi2_src hi2_in 50
-rhi3 hi3_src hi3_in 50
-rhi4 hi4_src hi4_in 50
-rhi5 hi5_src hi5_in 50
-rhi6 hi6_src hi6_in 50
-rhi7 hi7_src hi7_in 50
-rhi8 hi8_src hi8_in 50
-rlo0 lo0_src lo0_in 50
-rlo1 lo1_src lo1_in 50
-rlo2 lo2_src lo2_in 50
-rlo3 lo3_src lo3_in 50
-rlo4 lo4_src lo4_in 50
-rlo5 lo5_src lo5_in 50
-rlo6 lo6_src lo6_in 50
-rlo7 lo7_src lo7_in 50
-rlo8 lo8_src lo8_in 50
-xbhi0 hi0_in 0 0 vdda vdda hi0 sky130_fd_sc_hd__buf_2
-xbhi1 hi1_in 0 0 vdda vdda hi1 sky130_fd_sc_hd__buf_2
-xbhi2 hi2_in 0 0 vdda vdda hi2 sky130_fd_sc_hd__buf_2
-xbhi3 hi3_in 0 0 vdda vdda hi3 sky130_fd_sc_hd__buf_2
-xbhi4 hi4_in 0 0 vdda vdda hi4 sky130_fd_sc_hd__buf_2
-xbhi5 hi5_in 0 0 vdda vdda hi5 sky130_fd_sc_hd__buf_2
-xbhi6 hi6_in 0 0 vdda vdda hi6 sky130_fd_sc_hd__buf_2
-xbhi7 hi7_in 0 0 vdda vdda hi7 sky130_fd_sc_hd__buf_2
-xbhi8 hi8_in 0 0 vdda vdda hi8 sky130_fd_sc_hd__buf_2
-xblo0 lo0_in 0 0 vdda vdda lo0 sky130_fd_sc_hd__buf_2
-xblo1 lo1_in 0 0 vdda vdda lo1 sky130_fd_sc_hd__buf_2
-xblo2 lo2_in 0 0 vdda vdda lo2 sky130_fd_sc_hd__buf_2
-xblo3 lo3_in 0 0 vdda vdda lo3 sky130_fd_sc_hd__buf_2
-xblo4 lo4_in 0 0 vdda vdda lo4 sky130_fd_sc_hd__buf_2
-xblo5 lo5_in 0 0 vdda vdda lo5 sky130_fd_sc_hd__buf_2
-xblo6 lo6_in 0 0 vdda vdda lo6 sky130_fd_sc_hd__buf_2
-xblo7 lo7_in 0 0 vdda vdda lo7 sky130_fd_sc_hd__buf_2
-xblo8 lo8_in 0 0 vdda vdda lo8 sky130_fd_sc_hd__buf_2
-vpark park_src 0 0
-rpark park_src park_in 50
-xbpark park_in 0 0 vdda vdda park sky130_fd_sc_hd__buf_2
+xdrive_hi0 hi0_src hi0 vdda drive_buf2
+xdrive_hi1 hi1_src hi1 vdda drive_buf2
+xdrive_hi2 hi2_src hi2 vdda drive_buf2
+xdrive_hi3 hi3_src hi3 vdda drive_buf2
+xdrive_hi4 hi4_src hi4 vdda drive_buf2
+xdrive_hi5 hi5_src hi5 vdda drive_buf2
+xdrive_hi6 hi6_src hi6 vdda drive_buf2
+xdrive_hi7 hi7_src hi7 vdda drive_buf2
+xdrive_hi8 hi8_src hi8 vdda drive_buf2
+xdrive_lo0 lo0_src lo0 vdda drive_buf2
+xdrive_lo1 lo1_src lo1 vdda drive_buf2
+xdrive_lo2 lo2_src lo2 vdda drive_buf2
+xdrive_lo3 lo3_src lo3 vdda drive_buf2
+xdrive_lo4 lo4_src lo4 vdda drive_buf2
+xdrive_lo5 lo5_src lo5 vdda drive_buf2
+xdrive_lo6 lo6_src lo6 vdda drive_buf2
+xdrive_lo7 lo7_src lo7 vdda drive_buf2
+xdrive_lo8 lo8_src lo8 vdda drive_buf2
 
-* both sides, the n side with HI and LO swapped as in the converter
+* both sides, n side swapped
 xdacp topp vinp bootp sample sample_top hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
 + vrefp vrefn vcm vdda 0 cdac
 xdacn topn vinn bootn sample sample_top lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0
@@ -108,7 +79,7 @@ xdacn topn vinn bootn sample sample_top lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 hi8 
 cwtopp topp 0 6f
 cwtopn topn 0 6f
 
-* comparator load, latch in reset as during every DAC move
+* comparator load, latch in reset
 xbias park nbias vdda 0 bias
 xpre topn topp prep pren nbias vdda 0 preamp
 xlat prep pren park outp outn vdda 0 latch
@@ -122,7 +93,7 @@ tran 1n 2000n
 let top = v(topp) - v(topn)
 let input = v(vinp) - v(vinn)
 
-* baseline and residue of each run, and the residue's drift over its window
+* baseline, residue and drift
 let period = 200e-9
 let base = vector(10)
 let moved = vector(10)

@@ -5,20 +5,17 @@ comparator input-referred noise, estimated from .noise
 .include ../cells/latch.spice
 .option sparse
 
-* supply, power-down and references
-vdd vdda 0 {vdd}
+* supply, references, drivers and parked controls
+.include block_bench.inc
+
+* power-down
 vpd pdsrc 0 0
 rpd pdsrc pd 50
-vrefp refpsrc 0 {vrefp}
-rrefp refpsrc vrefp 10
-vrefn refnsrc 0 {vrefn}
-rrefn refnsrc vrefn 10
 
-* preamp and latch from the top-plate common mode
+* preamp and latch
 * the clock is low for op, ac and noise, and rises once in each transient
 vclk clksrc 0 pulse(0 {vdd} 0.2n 0.5n 0.5n 1u 2u)
-rclk clksrc clkin 50
-xclkbuf clkin 0 0 vdda vdda clk sky130_fd_sc_hd__buf_4
+xdrive_clk clksrc clk vdda drive_buf4
 cwclk clk 0 10f
 vinp inpsrc 0 dc {vcm} ac 0.5
 vinn innsrc 0 dc {vcm} ac -0.5
@@ -32,13 +29,12 @@ cwire outp 0 10f
 
 * latch held at its integration point
 * ngspice has no periodic noise analysis, so the latch's noise is estimated at one frozen operating point.
-* The clock is high, DP and DN are held below VDDA through ammeters and SP and SN sit at VDDA, so the
-* input pair integrates while the cross-coupled pair is still off. The input feeds are noiseless because
+* the clock is high, DP and DN are held below VDDA through ammeters and SP and SN sit at VDDA, so the
+* input pair integrates while the cross-coupled pair is still off. the input feeds are noiseless because
 * the noise that reaches the latch input is the preamp's, counted above.
 * DP, DN, SP and SN are reached by name, so the latch layout must keep them labelled.
 vhigh highsrc 0 {vdd}
-rhigh highsrc highin 50
-xhighbuf highin 0 0 vdda vdda clkhigh sky130_fd_sc_hd__buf_4
+xdrive_clkhigh highsrc clkhigh vdda drive_buf4
 vlatp latpsrc 0 dc {vcm} ac 0.5
 vlatn latnsrc 0 dc {vcm} ac -0.5
 rlatp latpsrc latp 100 noisy=0
@@ -55,15 +51,11 @@ vsn vdda xheld.sn 0
 hdp sensep 0 vdp 1
 hdn idiff sensep vdn -1
 
-* both cdac sides in their conversion state, into a preamp and its latch
-* The tops are reset to VCM until 2 ns and then float. Every other control is parked low, so each bottom
+* cdac sides into a preamp
+* the tops are reset to VCM until 2 ns and then float. every other control is parked low, so each bottom
 * plate sits on its own side's VCM, which steps by 2.5 mV at 10 ns, up on one side and down on the other.
 vsampletop sampletopsrc 0 pulse({vdd} 0 2n 0.5n 0.5n 1u 2u)
-rsampletop sampletopsrc sampletopin 50
-xsampletopbuf sampletopin 0 0 vdda vdda sampletop sky130_fd_sc_hd__buf_2
-vpark parksrc 0 0
-rpark parksrc parkin 50
-xparkbuf parkin 0 0 vdda vdda park sky130_fd_sc_hd__buf_2
+xdrive_sampletop sampletopsrc sampletop vdda drive_buf2
 vcmp cmpsrc 0 pwl(0 {vcm} 10n {vcm} 10.5n {vcm + 2.5m})
 vcmn cmnsrc 0 pwl(0 {vcm} 10n {vcm} 10.5n {vcm - 2.5m})
 rcmp cmpsrc vcmp 10
@@ -122,7 +114,7 @@ let attenuation = (top_after - top_before) / (cm_after - cm_before)
 set attenuation = $&attenuation
 
 * cross-coupled nfet threshold (dc)
-* vdrop is the gate-source voltage of the latch's own cross-coupled nfet, body effect included. The threshold
+* vdrop is the gate-source voltage of the latch's own cross-coupled nfet, body effect included. the threshold
 * is where the tangent to the square root of its current, taken at the steepest point, meets zero.
 alter vlatp dc = $outcm_v
 alter vlatn dc = $outcm_v
@@ -136,7 +128,7 @@ let threshold = steepest - root_steep / slope_steep
 set threshold = $&threshold
 
 * integration time (tran)
-* DP and DN fall at the rate set by the tail current until they are one threshold down. The time is taken
+* DP and DN fall at the rate set by the tail current until they are one threshold down. the time is taken
 * from the 10 to 90% part of that fall, so the clock's kick on DP and DN and the ramp of the tail do not count.
 tran 5p 3n
 let dcm = (v(xlat.dp) + v(xlat.dn)) / 2
@@ -150,7 +142,7 @@ set integration = $&integration
 set band = $&band
 
 * latch share (noise at the integration point)
-* A white source integrated for a time T has the noise of a band 1/(2 T). The sweep starts seven decades
+* a white source integrated for a time T has the noise of a band 1/(2 T). the sweep starts seven decades
 * below that band so that its last point falls on it, because ngspice ends the sweep at the last grid point
 * under fstop.
 let drop = $threshold / 2
@@ -164,7 +156,7 @@ noise v(idiff) vlatp dec 20 $start $stop
 setplot noise4
 let latch_in_v = inoise_total
 
-* both shares at the comparator input, and in ADC LSB (2.34375 mV times the attenuation)
+* total in LSB at the input
 let outcm_v = $outcm_v
 let gain = $gain
 let bw_mhz = $bw_mhz

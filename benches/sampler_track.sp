@@ -2,32 +2,21 @@ bootstrapped sampler driving one cdac side
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
 
-* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+* klu for the extracted cdac
 .option klu
 
-* supply and references
-vdda vdda 0 {vdd}
-vrefp refp_src 0 {vrefp}
-rrefp refp_src vrefp 10
-vrefn refn_src 0 {vrefn}
-rrefn refn_src vrefn 10
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 10
+* supply, references, drivers and parked controls
+.include block_bench.inc
 
-* input: 0.3 V, up to 1.5 V while tracking, then down again in the second frame
+* full-scale input steps
 vin in_src 0 pwl(0 0.3 250n 0.3 250.5n 1.5 700n 1.5 700.5n 0.3)
 rin in_src vin 100
 
-* controls: two frames of 300 ns tracking
+* two tracking frames
 vsample sample_src 0 pwl(0 0 100n 0 100.5n {vdd} 425n {vdd} 425.5n 0 550n 0 550.5n {vdd} 875n {vdd} 875.5n 0)
-rsample sample_src sample_in 50
-xbsample sample_in 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
+xdrive_sample sample_src sample vdda drive_buf2
 vtop top_src 0 pwl(0 0 100n 0 100.5n {vdd} 400n {vdd} 400.5n 0 550n 0 550.5n {vdd} 850n {vdd} 850.5n 0)
-rtop top_src top_in 50
-xbtop top_in 0 0 vdda vdda sample_top sky130_fd_sc_hd__buf_2
-vpark park_src 0 0
-rpark park_src park_in 50
-xbpark park_in 0 0 vdda vdda park sky130_fd_sc_hd__buf_2
+xdrive_sample_top top_src sample_top vdda drive_buf2
 
 * device under test
 xsamp vin sample boot vdda 0 sampler
@@ -40,7 +29,8 @@ xdac top vin boot sample sample_top park park park park park park park park park
 .control
 run
 
-* tracking time constant of the MSB capacitor charge after each input step, from the area of its error
+* tracking time constant
+* of the MSB capacitor charge after each input step, from the area of its error
 let charge = v(xdac.bp8) - v(top)
 meas tran rise_start_v find charge at=249n
 meas tran rise_end_v find charge at=395n
@@ -53,14 +43,14 @@ let taudown = (fall_end_v * 145e-9 - fall_area_vs) / (fall_end_v - fall_start_v)
 let track_tau_ns = tauup + (taudown - tauup) * (taudown gt tauup)
 echo "track_tau_ns = $&track_tau_ns"
 
-* bootstrap overdrive at both ends of the input range
+* bootstrap overdrive
 let overdrive = v(boot) - v(vin)
 meas tran boot_overdrive_low_v find overdrive at=245n
 meas tran boot_overdrive_high_v find overdrive at=395n
 
-* largest voltage between two terminals of any sampler device
-* Each pair of gate, drain, source and bulk nodes is listed once, the boost capacitor's plates included.
-* Nothing checks that the list is complete, so extend it with every device or node added to the sampler.
+* largest device voltage
+* each pair of gate, drain, source and bulk nodes is listed once, the boost capacitor's plates included.
+* nothing checks that the list is complete, so extend it with every device or node added to the sampler.
 let vss = 0 * v(vdda)
 let vdda = v(vdda)
 let vin = v(vin)

@@ -5,7 +5,7 @@ BUILD := build
 
 all: rtl
 
-# the pinned Python packages that the tests, the model, the layout and the plots import
+# pinned Python packages
 packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
@@ -24,9 +24,8 @@ flow:
 test: packages rtl
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, each run whole
-# They run side by side, so that the short ones fill the cores that the long whole-circuit runs leave idle;
-# each log is printed when all have finished.
+# every configuration, run whole
+# side by side, so that the short ones fill the cores that the whole-circuit runs leave idle
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: packages rtl layout
@@ -38,8 +37,8 @@ signoff: packages rtl layout
 	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-# whole circuit half an LSB either side of the major transitions, the longest whole-circuit runs
-# the corners run side by side and the input common-mode shifts one after another, so four cores are used
+# whole circuit at the major transitions
+# corners side by side and common-mode shifts in turn, so four cores are used
 TRANSITION_CORNERS := tt ss_cold ss_hot ff_hot
 TRANSITION_SHIFTS := 0 -0.15 0.15
 
@@ -53,14 +52,14 @@ transitions: rtl layout
 	done; wait
 	@cat $(BUILD)/transitions/*.log
 
-# block benches at the crossings of process, supply, temperature and passives that the locked corners leave out
+# block benches at crossed corners
 crossed: rtl layout
 	rm -rf $(BUILD)/crossed
 	signoff sim benches/crossed/corners.toml bias_startup sampler_track cdac_settle comparator_noise comparator_settle \
 	    -j 4 --out $(BUILD)/crossed
 
-# comparator and cdac layouts for build/gds, the cdac's netlist for the converter's benches, and the
-# pictures for doc/plots with KLayout's Python
+# layouts and the cdac netlist
+# the pictures need KLayout's Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: packages
@@ -74,7 +73,7 @@ layout-plots: layout
 	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/latch.gds doc/plots/latch_layout.png
 	$(LAYOUT_PYTHON) layout/png.py $(BUILD)/gds/cdac.gds doc/plots/cdac_layout.png
 
-# datasheet plots from the last signoff run of signoff/tavac.toml
+# datasheet plots
 RUN ?= $(BUILD)/signoff/tavac
 
 plots: packages

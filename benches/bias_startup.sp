@@ -2,7 +2,7 @@ bias start-up after PD release and after a slow supply ramp
 .include ../cells/bias.spice
 .include ../cells/preamp.spice
 
-* release case: supply up, PD falls at 1 us
+* release case
 vdda vdda 0 {vdd}
 vpda pdasrc 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
 rpda pdasrc pda 50
@@ -12,7 +12,7 @@ vinpa inpa 0 {vcm}
 rinpa inpa ina 100
 xprea ina ina outpa outna nbiasa vddpa 0 preamp
 
-* ramp case: supply from 0 to vdd over 10 us, PD held low
+* ramp case
 vddb vddb 0 pwl(0 0 10u {vdd})
 vpdb pdbsrc 0 0
 rpdb pdbsrc pdb 50
@@ -34,7 +34,7 @@ meas tran ifin_b find i(vsenseb) at=12.9u
 meas tran istart_b find i(vsenseb) at=10u
 meas tran pd_supply avg i(vdda) from=0.5u to=1u
 
-* last time each current is outside 5% of its final value
+* settling to 5%
 let erra = abs(ia/ifin_a - 1)
 let errb = abs(ib/ifin_b - 1)
 let lasta = vecmax((erra gt 0.05) * (time gt 1u) * time)

@@ -1,5 +1,4 @@
 TAVAC whole circuit with eight DC levels over 90% of full scale, one a conversion
-* each level is held from the middle of one conversion to the middle of the next
 .param t_release=0.2u t_move=1.15u
 .include ../cells/tavac.spice
 .include ../cells/sampler.spice
@@ -12,7 +11,9 @@ TAVAC whole circuit with eight DC levels over 90% of full scale, one a conversio
 * quiet supply return
 vrail rail 0 0
 
-* differential input, -1.08 V to +1.08 V in seven equal steps
+* eight DC levels
+* -1.08 V to +1.08 V in seven equal steps
+* each level is held from the middle of one conversion to the middle of the next
 .param level0=-1.08 step={2.16/7}
 .param level1={level0 + step} level2={level0 + 2*step} level3={level0 + 3*step} level4={level0 + 4*step}
 .param level5={level0 + 5*step} level6={level0 + 6*step} level7={level0 + 7*step}
@@ -43,7 +44,8 @@ vinn_src inn_src 0 pwl(
 .meas tran i_vddd avg i(vddd) from=1.9u to=8.9u
 .meas tran power_mw param='-1e3*(i_vdda*vdd + i_vrefp*vrefp + i_vrefn*vrefn + i_vcm*vcm)'
 
-* power of each pin, and the kit buffers on VDDD that the power row leaves out
+* power by pin
+* VDDD carries the kit buffers, which the power row leaves out
 .meas tran vdda_mw param='-1e3*i_vdda*vdd'
 .meas tran references_mw param='-1e3*(i_vrefp*vrefp + i_vrefn*vrefn)'
 .meas tran vcm_mw param='-1e3*i_vcm*vcm'

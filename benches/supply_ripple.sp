@@ -1,5 +1,4 @@
 TAVAC whole circuit with 50 mVpp square supply ripple at mid-scale
-* one quiet conversion, then eight with 4.1 MHz ripple on the shared supply rail
 .param t_release=0.2u t_ripple=1.7u
 .include ../cells/tavac.spice
 .include ../cells/sampler.spice
@@ -9,8 +8,10 @@ TAVAC whole circuit with 50 mVpp square supply ripple at mid-scale
 .include ../cells/bias.spice
 .include whole_circuit.inc
 
+* ripple from the second conversion on
 vripple rail 0 pulse(0 -50m {t_ripple} 2n 2n {0.5/4.1meg - 2n} {1/4.1meg})
 
+* mid-scale input
 * half an LSB above mid-scale, so that no decision sits on a threshold
 vinp_src inp_src 0 {vcm + 0.585m}
 vinn_src inn_src 0 {vcm - 0.585m}

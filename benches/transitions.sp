@@ -1,5 +1,4 @@
 TAVAC whole circuit half an LSB either side of the major transitions
-* each level is held from the middle of one conversion to the middle of the next
 .param t_release=0.2u t_move=1.15u
 .include ../cells/tavac.spice
 .include ../cells/sampler.spice
@@ -12,9 +11,11 @@ TAVAC whole circuit half an LSB either side of the major transitions
 * quiet supply return
 vrail rail 0 0
 
-* differential input half an LSB either side of the transitions that comparisons 1 to 3 decide
+* levels near the major transitions
+* half an LSB either side of the transitions that comparisons 1 to 3 decide
+* each level is held from the middle of one conversion to the middle of the next
 * cm_shift moves both inputs together, so that the comparator is checked over the input common-mode range.
-* At +/-0.15 V the outer levels reach 0.6 mV past the 0.3 to 1.5 V input range.
+* at +/-0.15 V the outer levels reach 0.6 mV past the 0.3 to 1.5 V input range.
 .param cm_shift=0
 .param lsb={2.4/1024}
 .param level0=-384.5 level1=-383.5 level2=-256.5 level3=-255.5 level4=-128.5

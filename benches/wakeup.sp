@@ -1,5 +1,4 @@
 TAVAC whole circuit power-down current and wake-up
-* 1.2 us in power-down, then release and three conversions at mid-scale
 .param t_release=1.2u
 .include ../cells/tavac.spice
 .include ../cells/sampler.spice
@@ -12,13 +11,15 @@ TAVAC whole circuit power-down current and wake-up
 * quiet supply return
 vrail rail 0 0
 
-* half an LSB above mid-scale
+* mid-scale input
 vinp_src inp_src 0 {vcm + 0.585m}
 vinn_src inn_src 0 {vcm - 0.585m}
 
+* release, then three conversions
 .tran 1n 4.9u
 
-* current drawn from each pin in the last microsecond of power-down
+* power-down current by pin
+* the last microsecond of power-down
 .meas tran i_vdda_pd avg i(vdda) from=0.2u to=1.2u
 .meas tran i_vddd_pd avg i(vddd) from=0.2u to=1.2u
 .meas tran i_vrefp_pd avg i(vrefp_src) from=0.2u to=1.2u

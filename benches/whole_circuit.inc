@@ -1,10 +1,8 @@
-* TAVAC whole circuit with its supplies, references, clock, power-down and loads
-* the deck sets t_release, drives inp_src and inn_src, returns the supplies to rail and sets .tran
-
-* klu factors the extracted cdac's coupled matrix faster than sparse, to the same figures
+* klu for the extracted cdac
 .option klu
 
 * supplies and references
+* the deck ties rail to ground or to its ripple source
 vdda vdda rail {vdd}
 vddd vddd rail {vdd}
 vrefp_src refp_src 0 {vrefp}
@@ -15,6 +13,7 @@ rrefn refn_src vrefn 10
 rcm cm_src vcm 10
 
 * clock and power-down
+* PD falls at the deck's t_release
 vclk clk_src 0 pulse(0 {vdd} 25n 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 50
 vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 0.5n} 0)
@@ -23,6 +22,7 @@ rpd pd_src pd 50
 xdut vinp vinn vrefp vrefn vcm clk pd data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done vdda vddd 0 tavac
 
 * input source impedance
+* the deck drives inp_src and inn_src
 rinp inp_src vinp 100
 rinn inn_src vinn 100
 
@@ -44,7 +44,7 @@ cl_done done 0 10f
 .save v(done) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(vinp) v(vinn) v(pd) v(xdut.sample_top) v(xdut.nbias) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) i(vcm_src)
 
 * one run only: in batch mode ngspice would run the analysis again after the control section
-* ngspice drops trtol to 1 when a circuit holds XSPICE devices, meant for analog code models. Here they are
+* ngspice drops trtol to 1 when a circuit holds XSPICE devices, meant for analog code models. here they are
 * only the controller and its bridges, whose edges are breakpoints, so the block benches' default of 7 stands.
 .control
 set xtrtol=7

@@ -1,8 +1,8 @@
 * one bit: its bottom-plate switches and their break-before-make decode
 * CMON waits for RN low and PON low (RPB high), so the VCM switch closes only after both reference switches
 * have opened. RPB and RN wait for CMONB high, which follows CMON low, so a reference switch closes only after
-* both VCM devices have opened. The order then holds at every corner, whatever the gate delays.
-* The pull-ups of CMONB, PON and RN are hvt because they are the decode devices that are off in power-down,
+* both VCM devices have opened. the order then holds at every corner, whatever the gate delays.
+* the pull-ups of CMONB, PON and RN are hvt because they are the decode devices that are off in power-down,
 * where a plain pfet leaks about 50 nA/um at ff_hot.
 .subckt cdac_bit BP HI LO SAMPLE_LATE BOOT VIN VREFP VREFN VCM VDDA VSS
 + wup=1 wsel=0.42 wlate=0.42 wcmb=1 wrpb=0.42 wrnb=0.42 wrngp=0.42 wrngn=0.42 win=0.42 wrp=0.6 wrn=0.42 wcm=1.5
@@ -64,7 +64,7 @@ xtinvn SAMPLE_TOPB SAMPLE_TOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 
 * late sample for the VCM switches
 * 0.42x5.5 um on 34 fF and the 70 fF of the drawn bus keeps the VCM switches open until BOOT has fallen
-* (15 ns at ss_cold). The input switches would otherwise short VIN to VCM for that time (1.9 mA and
+* (15 ns at ss_cold). the input switches would otherwise short VIN to VCM for that time (1.9 mA and
 * 19 pC a side at full scale).
 xlatep SAMPLE_LATE SAMPLEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlaten SAMPLE_LATE SAMPLEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,12 +1,12 @@
 .subckt sampler VIN SAMPLE BOOT VDDA VSS
 
 * sample complements
-* GNDON rises fast and falls slowly, DISON the other way round. The capacitor bottom is then grounded before
+* GNDON rises fast and falls slowly, DISON the other way round. the capacitor bottom is then grounded before
 * BOOT discharges, so BOOT first falls with it to about VDDA, and it stays grounded while BOOT is first boosted.
 * 1x0.15: fast GNDON rise, so CBOT is grounded first
 xgndp GNDON SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.42x1: slow GNDON fall
-* A 2 um channel dumped its charge on GNDON at turn-off and kicked it 0.08 V below VSS. Half the length on
+* a 2 um channel dumped its charge on GNDON at turn-off and kicked it 0.08 V below VSS. half the length on
 * twice the load keeps the delay with a quarter of the kick.
 xgndn GNDON SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.42x1: slow DISON rise, as xgndn
@@ -26,12 +26,12 @@ xcboost CTOP CBOT sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1 mult=1
 * 2x0.15: recharges CTOP well within the hold time
 xcharge VDDA BOOT CTOP CTOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2.4x0.15: holds CBOT near VSS while BOOT draws its first charge from CTOP
-* A wider device grounds CBOT faster than BOOT can follow at the hold edge, and xinput then sees more than VDDA.
+* a wider device grounds CBOT faster than BOOT can follow at the hold edge, and xinput then sees more than VDDA.
 xground CBOT GNDON VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.4 ps=5.4
 
 * boost path while tracking
 * xinput, xgatehold, xprotect and xclamp sit in an isolated p-well on CBOT, inside a deep n-well on CTOP
-* shared with the pfets. With the bulk on VSS their gate or drain saw VIN + VDDA (3.0 V) to the bulk, and
+* shared with the pfets. with the bulk on VSS their gate or drain saw VIN + VDDA (3.0 V) to the bulk, and
 * the p-well junction now sees only the capacitor's voltage.
 * 1x0.15: BOOT reaches 90% of VDDA within about 1 ns, and the gate charge it moves stays small
 xtop BOOT GATE CTOP CTOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

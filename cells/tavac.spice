@@ -50,6 +50,8 @@ xlatch PRE_P PRE_N COMP_CLK COMP COMP_B VDDA VSS latch
 xbias PD NBIAS VDDA VSS bias
 
 * wire loads between blocks
+* estimates until the top level is drawn, at about 0.15 fF per um of minimum-width route: 20 to 40 fF for
+* the control buses that run along both cdac switch rows (about 130 um each), 4 to 10 fF between neighbours
 cw_bootp BOOTP VSS 8f
 cw_bootn BOOTN VSS 8f
 cw_topp TOPP VSS 6f

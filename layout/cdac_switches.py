@@ -66,7 +66,7 @@ def bit_devices(w):
         "in": (n, w["win"], 0.15, "BOOT"), "rp": (p, w["wrp"], 0.15, "RPB"), "rn": (n, w["wrn"], 0.15, "RN"),
         "cmnl": ("nfet_01v8_lvt", w["wcm"], 0.35, "CMON"), "cmpl": ("pfet_01v8_lvt", w["wcm"], 0.35, "CMONB"),
     }
-    # rows from the bottom as series chains. The two rows driven by SAMPLE_LATE meet at the well edge,
+    # rows from the bottom as series chains. the two rows driven by SAMPLE_LATE meet at the well edge,
     # which keeps its column short.
     rows = [
         ["RPB rpbn1 RPS rpbn2 VSS", "PON ponn VSS", "RNB rnbn1 RNS rnbn2 VSS", "RN rngn VSS"],
@@ -201,7 +201,7 @@ def plan_block(devices, chains, edges):
                 gate.setdefault(devices[finger][3], []).append(x)
         channels.append((sd, gate))
 
-    # tap strips below and above each kind of row. Source-drain tracks may lie over the diffusion,
+    # tap strips below and above each kind of row. source-drain tracks may lie over the diffusion,
     # and gate tracks start at the gate contacts.
     tracks = {"VSS": [], "VDDA": []}
     strips = [("ptap", 0.7)]

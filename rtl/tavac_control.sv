@@ -64,8 +64,8 @@ module tavac_control (
   assign comp_clk = ~clk & window;
 
   // successive approximation
-  // the edge at the end of cycle c registers comparison c - 3. Comparisons
-  // 1 to 9 set capacitor 12 - c. Comparison 10 only sets the level that
+  // the edge at the end of cycle c registers comparison c - 3. comparisons
+  // 1 to 9 set capacitor 12 - c. comparison 10 only sets the level that
   // comparisons 11 to 14 repeat, and those are counted.
   always_ff @(posedge clk or posedge reset)
     if (reset) begin

@@ -13,7 +13,7 @@ module tavac_control_reset_tb;
   always #25 clk = ~clk;
 
   // unknown bits
-  // Outputs are read in both clock phases during the first microsecond of
+  // outputs are read in both clock phases during the first microsecond of
   // power-down, and a bit counts once however often it is seen unknown.
   logic [33:0] outputs, unknown = '0;
 

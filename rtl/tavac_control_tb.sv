@@ -32,7 +32,7 @@ module tavac_control_tb;
 
   // analog side
   // an ideal CDAC with weights 256..1 LSB and a comparator that decides at the
-  // rising edge of comp_clk. With pattern_on set, repeats 11 to 14 return
+  // rising edge of comp_clk. with pattern_on set, repeats 11 to 14 return
   // pattern[0] to pattern[3] instead of the comparison.
   real vin = 0.5;
   real offset = 0.0;
@@ -237,7 +237,7 @@ module tavac_control_tb;
   endtask
 
   // wake-up from power-down
-  // pd is released at the given offset after a rising edge. Comparison 1 must
+  // pd is released at the given offset after a rising edge. comparison 1 must
   // fire at least 0.62 us later, after the 0.5 us bias start-up, and the first
   // done must rise 27.5 to 28.5 cycles after release.
   task automatic wake(input real phase);

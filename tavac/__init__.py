@@ -1,1 +1,0 @@
-"""TAVAC: measurements of the whole-circuit benches and the behavioural model."""

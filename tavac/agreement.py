@@ -1,5 +1,3 @@
-"""Model against transistors on the eight DC levels of convert_dc, at one corner."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Runs a bench deck from a command bench, at the corner and with the cells that signoff hands over."""
-
 import os
 import re
 import subprocess

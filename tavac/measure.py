@@ -1,5 +1,3 @@
-"""Figures of the whole-circuit benches, read from the trace that each deck writes with wrdata."""
-
 import os
 import sys
 from pathlib import Path

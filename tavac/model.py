@@ -1,5 +1,3 @@
-"""Behavioural model of TAVAC: split CDAC with VCM-based switching, comparator offset and noise, kT/C and LSB averaging."""
-
 import dataclasses
 import os
 import re

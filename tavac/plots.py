@@ -1,5 +1,3 @@
-"""Datasheet plots drawn from one signoff run of signoff/tavac.toml and the behavioural model."""
-
 import re
 import sys
 from pathlib import Path

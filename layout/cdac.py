@@ -34,7 +34,7 @@ def centre(rects):
 
 
 def stack(cell, layers, x, y):
-    # via2 between metal2 and metal3, via3 between metal3 and metal4, with 0.4 um pads on each metal
+    # via stack
     order = ["met2", "met3", "met4"]
     low, high = sorted(order.index(layer) for layer in layers)
     for index in range(low, high + 1):
@@ -90,7 +90,7 @@ def draw_cdac():
     def array_x(net):
         return snap(centre(array_pins[net])[1] + origin[0])
 
-    # bottom-plate channel, met2 columns and met3 tracks
+    # bottom-plate channel
     drops = {net: array_x(net) for net in BOTTOM_PLATES}
     rises = {net: centre(switch_pins[net])[1] for net in BOTTOM_PLATES}
     for index, net in enumerate(track_order(drops, rises)):
@@ -131,7 +131,7 @@ def draw_cdac():
     vertical(cell, "met4", switch_lsb, run, row_top - 0.5)
     stack(cell, ("met2", "met4"), switch_lsb, snap(row_top - 0.5))
 
-    # ports and probed inner nets, labelled in the top cell
+    # ports and probed nets
     _, x0, y0, x1, y1 = array_pins["TOP"][0]
     port(cell, pins, "TOP", "met4", origin[0] + x0, base + 5, origin[0] + x1, base + 6)
     for net in PORTS + INNER:

@@ -68,7 +68,7 @@ def floorplan():
                 else:
                     sites[place] = ("unit", top, "BPT" if token == "T" else "BP" + token)
 
-    # unit counts, and the top-segment bits about the centre of their group
+    # unit counts and centroids
     counts = {}
     for kind, _, bottom in sites.values():
         if kind == "unit":
@@ -119,13 +119,13 @@ def draw_array():
     trunk = ARRAY["trunk"]
     rows_of = {}
 
-    # capm and bottom plates, every active one under a strap of the same share of its capm
+    # plates and straps
     for (row, column), (kind, top, bottom) in sites.items():
         x, y = centre(row, column)
         half = side_of(kind) / 2
         box(cell, "capm", x - half, y - half, x + half, y + half)
         if kind == "dummy":
-            # top plate tied down at one corner
+            # top plate tie
             box(cell, "met3", x - half - surround, y - half - tab, x + half + surround, y + half + surround)
             corner = x - half + CAPM_VIA + VIA / 2
             via(cell, "via3", corner, y - half + CAPM_VIA + VIA / 2)
@@ -216,7 +216,7 @@ def draw_array():
             box(cell, "met2", x - width / 2, bus_y[bottom] - 0.2, x + width / 2, y + VIA / 2 + 0.085)
             tracks.setdefault(bottom, []).append(x)
 
-    # buses, and a pin below each
+    # buses and pins
     for net, xs in tracks.items():
         x = snap(centre(0, 0)[0] + PINS[net] * pitch_x)
         box(cell, "met2", x - width / 2, 0, x + width / 2, bus_y[net] + 0.2)

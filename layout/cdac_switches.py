@@ -229,7 +229,7 @@ def plan_block(devices, chains, edges):
     for kind, y in strips:
         tracks["VSS" if kind == "ptap" else "VDDA"].append((y, None))
 
-    # met2 columns, ordered by where their contacts are
+    # met2 columns
     def centre(net):
         xs = [x for _, contacts in tracks[net] for x in contacts or [(x0 + x1) / 2]]
         return sum(xs) / len(xs)
@@ -255,7 +255,7 @@ def draw_block(name, plan, height, lift, buses):
     devices, contacted = plan["devices"], plan["contacted"]
     x0, x1 = plan["x0"], plan["x1"]
 
-    # diffusion, source-drain straps down to their tracks, gate straps up to theirs
+    # diffusion and straps
     for row, (base, pad, sd_y, gate_y) in zip(plan["rows"], plan["levels"]):
         base, pad = base + lift, pad + lift
         straps = []

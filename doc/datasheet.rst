@@ -333,8 +333,8 @@ transient.
      - model
    * - DNL, INL of the worst capacitor draw
      -
-     - 0.22, 0.55
      -
+     - 0.22, 0.55
      -
      -
      - LSB
@@ -349,8 +349,8 @@ transient.
      - cdac_weights on Magic's netlist of the array (signoff/cdac.toml)
    * - Comparator offset sigma, 30 mismatch samples at ss_cold
      -
-     - 2.26
      -
+     - 2.26
      - 4
      - 44%
      - mV
@@ -516,8 +516,8 @@ transient.
      - pC
      - cdac_charge, extracted, tt
    * - Controller setup and hold slack, 5% derate
-     -
      - 12.118, 0.095
+     -
      -
      - 0
      -
@@ -525,8 +525,8 @@ transient.
      - routed layout, slow and fast Liberty corners
    * - Logic bench failures, unknown outputs after reset, routing violations
      -
-     - 0, 0, 0
      -
+     - 0, 0, 0
      - 0
      -
      -

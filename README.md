@@ -34,7 +34,7 @@ their schematics.
 | DC line error, eight levels over 90% of full scale (LSB) | 0.564 | 0.571 | 0.575 | 2 | extracted |
 | SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats (dB) | 59.33 | 59.93 | 60.35 | 58 (60 stretch) | model |
 | Averaging gain of the four repeats (dB) | 0.73 | 0.76 | 0.88 | 1.5 (stretch, missed) | model |
-| Comparator offset sigma, 30 samples at ss_cold (mV) | | 2.26 | | 4 | extracted |
+| Comparator offset sigma, 30 samples at ss_cold (mV) | | | 2.26 | 4 | extracted |
 | Comparator noise, input-referred (LSB rms) | 0.086 | 0.093 | 0.109 | 0.35 | extracted, estimate from .noise |
 | Mid-scale code movement under 50 mVpp supply ripple (LSB) | 0 | 0 | 0 | 2 | extracted |
 | PD release to the first conversion within 2 LSB (us) | 1.401 | 1.401 | 1.401 | 2 | extracted |

@@ -539,9 +539,10 @@ figures add each pair of inputs half an LSB either side of a step, so they also 
 comparator's own mismatch-free offset. cdac_settle, sampler_track and comparator_settle run at
 ss_cold, ss_hot and ff_hot only, where settling is slowest or fastest.
 
-The reference charge row guards the break-before-make decode. Its bound lies between the
-interlocked decode (0.560 pC on the schematic) and the decode that made before it broke (0.811 pC),
-and the bottom-plate parasitics of the drawn array take up most of the difference (doc/design_notes.rst).
+The reference charge row guards the break-before-make decode. Its bound lies between the interlocked
+decode (0.560 pC on the schematic) and the decode that made before it broke (0.811 pC), and the
+bottom-plate parasitics of the drawn array take up most of the difference (Design notes, Reference
+charge with the drawn bottom plates).
 
 Column spread
 -------------
@@ -767,9 +768,9 @@ The corners are fast at -20 C, fast at 85 C and 1.62 V, slow at -20 C and 1.98 V
 and C, fast with high R and C, and the two skewed processes at -20 C and 1.62 V
 (benches/crossed/corners.toml). cdac_settle's drift 20 ns after a one-sided 256 LSB step
 (settle_msb_lsb, no row) reaches 0.63 LSB at ss_cold with low R and C and 0.60 LSB at sf_cold. It
-comes from the saturated preamplifier's gate charge and does not reach the decisions
-(doc/design_notes.rst). The latch's decision time in comparator_settle is longest at ss_cold with
-low R and C, 3.8 ns of the 25 ns half cycle.
+comes from the saturated preamplifier's gate charge and does not reach the decisions (Design notes,
+Slow tail at the top plate after a one-sided DAC step). The latch's decision time in
+comparator_settle is longest at ss_cold with low R and C, 3.8 ns of the 25 ns half cycle.
 
 Layout
 ------

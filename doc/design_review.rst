@@ -39,8 +39,8 @@ names the run that made it.
      - DAC time constant of 1 ns or less with 10 ohm references, preamp bandwidth of 60 MHz or
        more.
      - cdac_settle at ss_cold in the CI run: DAC time constant 0.48 ns (0.45 ns and 0.02 LSB left
-       20 ns after the step on the first schematic; the later drift of the saturated preamp is in
-       doc/design_notes.rst). comparator_settle at ss_cold and ss_hot (decisions 2 and 3 half an LSB either side of
+       20 ns after the step on the first schematic; the later drift of the saturated preamp is in the
+       design notes). comparator_settle at ss_cold and ss_hot (decisions 2 and 3 half an LSB either side of
        the 256 and 128 LSB steps, other capacitors at VCM): no wrong decision, residue error at the
        latch 0.030 and 0.035 LSB after the 256 LSB step, 0.046 and 0.055 LSB after the 128 LSB
        step, on the first schematic. Preamp bandwidth on the extracted preamp 71 to 81 MHz at ss_cold and

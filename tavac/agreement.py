@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +17,8 @@ def transistor_codes(folder, vdd):
     link.symlink_to(image)
     # ngspice lowers the case of a path in sim_args, so the image is reached through a link here
     top = deck.top_level().replace(str(image), "./tavac_control.vvp")
-    # inside the bench's own 45 minutes
-    deck.run("convert_dc", top + "\n" + deck.body(deck.ROOT / "benches" / "convert_dc.sp"), folder, minutes=40)
+    # inside the bench's own 60 minutes
+    deck.run("convert_dc", top + "\n" + deck.body(deck.ROOT / "benches" / "convert_dc.sp"), folder, minutes=55)
     found = measure.conversions(measure.read_trace(folder / measure.TRACE), vdd)
     if len(found) != 8:
         raise measure.MeasureError(f"{len(found)} conversions, not 8")
@@ -33,8 +34,12 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         farads_per_um2, shrink_um, _ = model.kit_capacitor(header, "agreement")
         array = model.read_array(netlist, farads_per_um2, shrink_um)
-        _, weights, _ = model.cdac_weights(folder)
-        volts, codes = transistor_codes(folder, vdd)
+        # the two runs share nothing, so they go side by side
+        with ThreadPoolExecutor(2) as pool:
+            weighed = pool.submit(model.cdac_weights, folder)
+            converted = pool.submit(transistor_codes, folder, vdd)
+            _, weights, _ = weighed.result()
+            volts, codes = converted.result()
     except (KeyError, ValueError, model.ModelError, measure.MeasureError, deck.SimulationError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

@@ -32,7 +32,7 @@ Block diagram
        one NMOS input switch for each unit capacitor.
    * - cdac
      - Split array on cap_mim_m3_1 (unit 3 x 3 um): bits 8 to 4 of 16u to 1u on the top plate,
-       bits 3 to 0 of 8u to 1u and a 1u termination behind a 3.14 x 3.14 um bridge, 32u (0.64 pF) a
+       bits 3 to 0 of 8u to 1u and a 1u termination behind a 3.10 x 3.10 um bridge, 32u (0.64 pF) a
        side. Each bottom plate has an input switch and VREFP, VCM and VREFN switches, decoded
        locally from HI and LO so that a reference switch closes only after the VCM switch has
        opened, and the other way round.

@@ -289,6 +289,16 @@ Solver and step control of the whole-circuit runs
    the extracted cdac now use KLU, except comparator_noise (.noise needs Sparse), and the
    whole-circuit decks set xtrtol.
 
+   The clean-clone run of c598428, which had both settings and shared the cores with other
+   simulations, was stopped after 77 minutes with agreement and cdac_charge still running. Its run
+   folders show that signoff starts the runs of signoff/tavac.toml in row order on eight cores, the
+   locked rows first, and the faults after every row. agreement, whose row follows the model's,
+   started 48 minutes in and ran its cdac_weights and its convert_dc one after the other.
+   cdac_charge, the last own row, waited for the settle rows, and the one-unit bridge fault then ran
+   the model again at every corner. agreement now runs its two simulations side by side,
+   reference_charge is the first own row, and the bridge fault is caught on cdac_weight_error in
+   signoff/cdac.toml, whose configuration ends long before the converter's.
+
 Controller and flow
 -------------------
 

@@ -262,7 +262,7 @@ Conversions of the whole circuit at the largest levels of this table at an input
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone run of .ci/run on commit d241f82 (signoff 1.6c, SIGNOFF PASS on
+Figures are from the clean-clone run of .ci/run on commit 019495a (signoff 1.6c, SIGNOFF PASS on
 all three configurations), except where a row names a make target. "Extracted" means the extracted
 comparator and cdac with the sampler and the bias on their schematics, and "model" the behavioural
 model, whose parameters come from block simulations that the same run makes at the same corner. Min
@@ -292,15 +292,15 @@ transient.
      - bits
      - DATA in quarter LSB
    * - DC line error, eight levels over 90% of full scale
-     - 0.564
      - 0.571
-     - 0.575
+     - 0.571
+     - 0.572
      - 2
      - 71%
      - LSB
      - convert_dc, extracted
    * - End codes against ideal
-     - 0.184
+     - 0.210
      - 0.302
      - 0.302
      - 4 (own)
@@ -454,7 +454,7 @@ transient.
    * - Power-down current of the analog blocks and the kit buffers, sum over VDDA, VDDD, VREFP, VREFN and VCM
      - 0.19
      - 0.23
-     - 0.71
+     - 0.73
      - 2 (ff_hot)
      - 64%
      - uA
@@ -631,7 +631,7 @@ The power-down current row counts the analog blocks and the kit buffers between 
 the circuit, as the specification counts power. It is the sum over the pins below, taken over the
 last microsecond of power-down in wakeup (extracted). The controller's own leakage is not in it.
 The flow's Liberty power report gives the leakage of the controller's cells at the fast Liberty
-corner (ff, 100 C, 1.95 V) as 5.3 uW, which is 2.7 uA from VDDD beside the 0.71 uA of the row at
+corner (ff, 100 C, 1.95 V) as 5.3 uW, which is 2.7 uA from VDDD beside the 0.73 uA of the row at
 ff_hot.
 
 .. list-table::
@@ -644,25 +644,25 @@ ff_hot.
      - ss_hot
      - ff_hot
    * - VDDA
-     - 0.002
+     - 0.003
      - 0.0005
      - 0.006
      - 0.324
    * - VDDD (kit buffers)
-     - 0.226
-     - 0.185
-     - 0.194
-     - 0.387
+     - 0.229
+     - 0.193
+     - 0.191
+     - 0.401
    * - VREFP, VREFN, VCM
      - under 0.0001
      - under 0.0001
-     - under 0.0001
+     - 0.0002
      - 0.0002
    * - Sum, as the row counts it (pd_current_ua)
-     - 0.229
-     - 0.186
-     - 0.200
-     - 0.712
+     - 0.232
+     - 0.194
+     - 0.198
+     - 0.725
    * - VDDD: controller cells, Liberty leakage at ff, 100 C, 1.95 V (not counted)
      -
      -

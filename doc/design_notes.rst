@@ -295,9 +295,12 @@ Solver and step control of the whole-circuit runs
    locked rows first, and the faults after every row. agreement, whose row follows the model's,
    started 48 minutes in and ran its cdac_weights and its convert_dc one after the other.
    cdac_charge, the last own row, waited for the settle rows, and the one-unit bridge fault then ran
-   the model again at every corner. agreement now runs its two simulations side by side,
-   reference_charge is the first own row, and the bridge fault is caught on cdac_weight_error in
-   signoff/cdac.toml, whose configuration ends long before the converter's.
+   the model again at every corner. agreement now runs its two simulations side by side, and
+   reference_charge is the first own row. With the bridge fault moved to cdac_weight_error in
+   signoff/cdac.toml, whose configuration ends long before the converter's, the clean-clone run of
+   a60142a took 58 minutes 49 seconds. One circuit fault must move a figure of the model, though, so
+   the bridge fault is now planted in both configurations, and the model runs again at every corner
+   for it.
 
 Controller and flow
 -------------------
@@ -343,8 +346,8 @@ Run history
 -----------
 
 The figures of the README and the datasheet come from one ``bash .ci/run`` on a clean clone of
-commit d241f82 (signoff 1.6c), beside a copy of ../shared and with an empty HOME. It exited 0, all
-three configurations ended SIGNOFF PASS, every row was met but the two stretch rows, and the five
+commit 019495a (signoff 1.6c), beside a copy of ../shared and with an empty HOME. It exited 0, all
+three configurations ended SIGNOFF PASS, every row was met but the two stretch rows, and the six
 planted faults were caught:
 
 .. list-table::
@@ -355,7 +358,9 @@ planted faults were caught:
      - Figure in that run
    * - bottom-plate route under the TOP trunk (signoff/cdac.toml)
      - cdac_weight_error 0.40 to 0.68 LSB against 0.25 LSB
-   * - one-unit bridge, in the layout's size table and the schematic
+   * - one-unit bridge, in the layout's size table and the schematic (signoff/cdac.toml)
+     - cdac_weight_error 0.80 to 0.86 LSB against 0.25 LSB
+   * - the same one-unit bridge (signoff/tavac.toml)
      - model SNDR 55.8 to 56.5 dB against 58 dB
    * - bit 8's VREFP switch at one unit's width, in both
      - DAC time constant 2.5 to 5.1 ns against 1 ns
@@ -364,7 +369,7 @@ planted faults were caught:
    * - latch cross-coupled gate on the wrong side (signoff/comparator.toml)
      - caught
 
-The whole run took 119 minutes 50 seconds and 757 CPU minutes on 8 cores. Analysis seconds of each
+The whole run took 56 minutes 42 seconds and 394 CPU minutes on 8 cores. Analysis seconds of each
 whole-circuit run, from its own ``rusage time``, with one thread a run and up to eight runs side by
 side, the first ones beside the two smaller configurations:
 
@@ -378,31 +383,32 @@ side, the first ones beside the two smaller configurations:
      - ss_hot
      - ff_hot
    * - convert_dc (8.9 us)
-     - 3434
-     - 3244
-     - 3107
-     - 3216
+     - 1253
+     - 1236
+     - 1204
+     - 1249
    * - supply_ripple (9.9 us)
-     - 3214
-     - 2987
-     - 2891
-     - 2875
+     - 1074
+     - 1094
+     - 951
+     - 1119
    * - wakeup (4.9 us)
-     - 1476
-     - 1396
-     - 1427
-     - 1377
-   * - agreement's convert_dc (8.9 us)
-     - 2103
+     - 501
+     - 456
+     - 475
+     - 580
+   * - agreement's convert_dc (8.9 us), beside its cdac_weights
+     - 1139
      -
      -
      -
 
-With the cdac on its schematic convert_dc and supply_ripple had taken about 1200 to 1360 s alone.
-The time-outs of the whole-circuit benches were then raised from 60 to 90 minutes. Once KLU and
-``xtrtol`` had halved the runs (see Solver and step control of the whole-circuit runs), those of
-convert_dc, supply_ripple, wakeup and agreement were set to 45 minutes, and transitions kept 90.
-CI's own run of 752090f did not finish within its two hours.
+The clean-clone run of d241f82, before KLU and ``xtrtol``, had taken 119 minutes 50 seconds and
+757 CPU minutes, with convert_dc at 3107 to 3434 s, supply_ripple at 2875 to 3214 s, wakeup at
+1377 to 1476 s and the agreement's convert_dc at 2103 s, and CI's own run of 752090f did not finish
+within its two hours (see Solver and step control of the whole-circuit runs). With the cdac on its
+schematic convert_dc and supply_ripple had taken about 1200 to 1360 s alone. The whole-circuit
+benches and agreement now have 60 minutes, and transitions keeps 90.
 
 ``make transitions`` gave the ideal code at all 14 levels in all 12 cases at 8a21098, before the
 break-before-make decode and the sampler changes. Started again on a later design while a CI run

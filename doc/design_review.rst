@@ -379,9 +379,10 @@ calculations, before the array was drawn.
      - major
      - Each patches the layout script's size table and the schematic together, with
        build = "make layout", which also remakes the extracted netlist.
-     - In the CI run of d241f82 both are caught on the drawn cdac: with the one-unit VREFP switch
+     - In the CI run of 019495a both are caught on the drawn cdac: with the one-unit VREFP switch
        the DAC time constant reads 2.5 to 5.1 ns against 1 ns, and with the one-unit bridge the
-       model SNDR reads 55.8 to 56.5 dB against 58 dB.
+       model SNDR reads 55.8 to 56.5 dB against 58 dB and cdac_weight_error in signoff/cdac.toml
+       0.80 to 0.86 LSB against 0.25 LSB.
    * - L4
      - Magic's sky130 tech file has no capacitance rule for capm, so capm-to-capm coupling between
        TOP and LSBTOP units is not extracted, and metal4 over capm reads as plate capacitance that
@@ -398,14 +399,16 @@ calculations, before the array was drawn.
      - Whole-circuit runs were near signoff's 30-minute limit for one run, and extraction adds
        nodes to every one of them.
      - moderate
-     - minutes = 45 on the whole-circuit benches and agreement, 60 on cdac_charge. One extracted run of
-       each was timed at ss_cold before the CI run. The cdac's netlist in the converter's benches
-       merges parallel fingers and moves couplings between nets off the signal path to ground,
-       and its fingers are up to 6 um wide.
+     - minutes = 60 on the whole-circuit benches and agreement, and on cdac_charge. One extracted
+       run of each was timed at ss_cold before the CI run. The cdac's netlist in the converter's
+       benches merges parallel fingers and moves couplings between nets off the signal path to
+       ground, and its fingers are up to 6 um wide. The whole-circuit decks and the benches that
+       hold the extracted cdac factor with KLU, and the whole-circuit decks keep ngspice's default
+       trtol of 7 (``set xtrtol=7``) in place of the 1 that it sets for any XSPICE device.
      - Timed at ss_cold on the first extracted cdac, with 2 um fingers and every coupling kept:
        convert_dc 2617 s of analysis, supply_ripple over 45 minutes, wakeup 1152 s (the CI run of
-       ce48dd3 gave 1251, 1334 and 532 s). In the CI run of d241f82, eight at a time on 8 cores
-       beside the two smaller configurations: convert_dc 3107 to 3434 s, supply_ripple 2875 to
-       3214 s, wakeup 1377 to 1476 s, the agreement's convert_dc 2103 s. The whole CI run took 120
-       minutes, longer than the 75 minutes aimed at. KLU and ``xtrtol`` then halved the
-       whole-circuit runs, and minutes is now 45 on them (design notes).
+       ce48dd3 gave 1251, 1334 and 532 s). The CI run of d241f82, eight at a time on 8 cores beside
+       the two smaller configurations, took 120 minutes, with convert_dc at 3107 to 3434 s. With
+       KLU and xtrtol the CI run of 019495a took 56 minutes 42 seconds, with convert_dc at 1204 to 1253 s,
+       supply_ripple at 951 to 1119 s, wakeup at 456 to 580 s and the agreement's convert_dc at
+       1139 s (design notes, Run history).

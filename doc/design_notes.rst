@@ -302,6 +302,15 @@ Solver and step control of the whole-circuit runs
    the bridge fault is now planted in both configurations, and the model runs again at every corner
    for it.
 
+Residues after the shared block-bench include
+   comparator_settle's residues moved by about 0.0005 LSB at ss_hot with input common mode VCM -
+   0.15 V (residue_128 0.12585 to 0.12633 LSB) when its supplies and driver moved into
+   benches/block_bench.inc. The new decision loop on the old deck gave the old figures, and both
+   decks gave 0.10063 and 0.12458 LSB at a 0.05 ns step, so the 0.5 ns step lands on other time
+   points once the elements are reordered. Against those converged values the 0.5 ns step errs by
+   0.0013 to 0.0017 LSB at that corner, more than the under 0.001 LSB that the deck's comment gives
+   for ss_cold on the schematic, and far inside the 0.25 LSB rows.
+
 Controller and flow
 -------------------
 

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all packages rtl logic flow test signoff transitions crossed layout layout-plots plots clean
+.PHONY: all packages rtl logic flow test signoff transitions input-range crossed layout layout-plots plots clean
 
 all: rtl
 
@@ -38,19 +38,19 @@ signoff: packages rtl layout
 	exit $$status
 
 # whole circuit at the major transitions
-# corners side by side and common-mode shifts in turn, so four cores are used
-TRANSITION_CORNERS := tt ss_cold ss_hot ff_hot
-TRANSITION_SHIFTS := 0 -0.15 0.15
+# every corner and common-mode shift, JOBS runs side by side
+JOBS ?= 4
 
 transitions: rtl layout
-	@mkdir -p $(BUILD)/transitions
-	@for corner in $(TRANSITION_CORNERS); do \
-	    for shift in $(TRANSITION_SHIFTS); do \
-	        signoff sim signoff/tavac.toml transitions --corner $$corner --at cm_shift=$$shift -j 1 \
-	            --out $(BUILD)/transitions/$$corner/cm$$shift > $(BUILD)/transitions/$$corner.cm$$shift.log 2>&1; \
-	    done & \
-	done; wait
-	@cat $(BUILD)/transitions/*.log
+	rm -rf $(BUILD)/transitions
+	signoff sim signoff/tavac.toml transitions --corner tt,ss_cold,ss_hot,ff_hot --at cm_shift=-0.15,0,0.15 \
+	    -j $(JOBS) --out $(BUILD)/transitions > $(BUILD)/transitions.log 2>&1; status=$$?; cat $(BUILD)/transitions.log; exit $$status
+
+# whole circuit at the largest levels that the pins allow, at both shifted common modes
+input-range: rtl layout
+	rm -rf $(BUILD)/input_range
+	signoff sim signoff/tavac.toml input_range --corner ss_cold,ff_hot --at cm_shift=-0.15,0.15 -j $(JOBS) \
+	    --out $(BUILD)/input_range > $(BUILD)/input_range.log 2>&1; status=$$?; cat $(BUILD)/input_range.log; exit $$status
 
 # block benches at crossed corners
 crossed: rtl layout

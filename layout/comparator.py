@@ -32,13 +32,13 @@ LATCH = {
 PREAMP = {
     "m1": ("nfet_01v8_lvt", 32, 0.5, 4),  # four 8 um fingers in an AABBBBAA row, so both drains get two diffusions
     "m2": ("nfet_01v8_lvt", 32, 0.5, 4),
-    "mt": ("nfet_01v8_lvt", 10, 1, 2),  # two 5 um fingers, the width of the bias diode, so the mirror ratio holds
-    "m8": ("nfet_01v8_lvt", 1.5, 1, 2),  # split across both ends of the tail row to keep it symmetric
-    "m3": ("pfet_01v8_lvt", 3, 1.5, 1),
-    "m4": ("pfet_01v8_lvt", 3, 1.5, 1),
-    "m5": ("pfet_01v8_lvt", 3, 2, 1),
-    "m6": ("pfet_01v8_lvt", 3, 2, 1),
-    "m7": ("pfet_01v8_lvt", 1, 2, 2),  # split in two at the centre of the load row
+    "mt": ("nfet_01v8_lvt", 15, 1, 3),  # three 5 um fingers, the width of the bias diode, so the mirror ratio holds
+    "m8": ("nfet_01v8_lvt", 5, 1, 2),  # split across both ends of the tail row to keep it symmetric
+    "m3": ("pfet_01v8_lvt", 3, 1.125, 1),
+    "m4": ("pfet_01v8_lvt", 3, 1.125, 1),
+    "m5": ("pfet_01v8_lvt", 4.5, 4, 1),
+    "m6": ("pfet_01v8_lvt", 4.5, 4, 1),
+    "m7": ("pfet_01v8_lvt", 4.2, 4, 2),  # split in two at the centre of the load row
 }
 
 # rows from the bottom: diffusion islands (net, device, net, ...), gates as device -> (net, bar side,
@@ -82,7 +82,7 @@ LATCH_FLOOR = {
 
 PREAMP_FLOOR = {
     "nfet": [
-        (["PB m8 VSS", "VSS mt TAIL mt VSS", "VSS m8 PB"],
+        (["PB m8 VSS", "TAIL mt VSS mt TAIL mt VSS", "VSS m8 PB"],
          {"mt": ("NBIAS", "top", "both"), "m8": ("NBIAS", "top", "both")}),
         (["VSS dummy VSS",
           "TAIL m1 OUTN m1 TAIL m2 OUTP m2 TAIL m2 OUTP m2 TAIL m1 OUTN m1 TAIL",
@@ -91,7 +91,7 @@ PREAMP_FLOOR = {
          ["OUTN", "TAIL", "OUTP", None, "VSS"]),
     ],
     "pfet": [
-        (["OUTN m3 VDDA m5 OUTN", "VDDA m7 PB m7 VDDA", "OUTP m6 VDDA m4 OUTP"],
+        (["OUTN m3 VDDA", "VDDA m5 OUTN", "VDDA m7 PB m7 VDDA", "OUTP m6 VDDA", "VDDA m4 OUTP"],
          {"m3": ("OUTN", "bottom", "left"), "m4": ("OUTP", "bottom", "right"),
           "m5": ("PB", "top", "both"), "m6": ("PB", "top", "both"), "m7": ("PB", "top", "both")},
          ["OUTN", "PB", "OUTP", None, "VDDA"]),

@@ -82,18 +82,22 @@ def conversions(trace, vdd):
     return found
 
 
-def sampled_common_mode(trace, vdd, times):
-    """Input common mode at the sampling instant before each of these done times."""
+def sampled(trace, vdd, times, wave):
+    """The wave at the sampling instant before each of these done times."""
     time = _column(trace, "time")
-    common = (_column(trace, "vinp") + _column(trace, "vinn")) / 2
     instants = edges(time, _column(trace, "xdut.sample_top"), vdd / 2, rising=False)
     found = []
     for done in times:
         before = instants[instants < done]
         if not before.size:
             raise MeasureError(f"done at {done * 1e6:.3f} us follows no sampling instant")
-        found.append(float(np.interp(before[-1], time, common)))
+        found.append(float(np.interp(before[-1], time, wave)))
     return np.array(found)
+
+
+def sampled_common_mode(trace, vdd, times):
+    """Input common mode at the sampling instant before each of these done times."""
+    return sampled(trace, vdd, times, (_column(trace, "vinp") + _column(trace, "vinn")) / 2)
 
 
 def ideal_code(volts):
@@ -152,6 +156,12 @@ def figures(bench, trace, vdd):
         common = sampled_common_mode(trace, vdd, times)
         return {"transition_error_lsb": float(np.max(np.abs(codes - ideal_code(volts)))) / STEPS_PER_LSB,
                 "conversions": len(codes), "input_cm_v": float(np.mean(common))}
+    if bench == "input_range":
+        pins = np.concatenate([sampled(trace, vdd, times, _column(trace, name)) for name in ("vinp", "vinn")])
+        return {"range_error_lsb": float(np.max(np.abs(codes - ideal_code(volts)))) / STEPS_PER_LSB,
+                "conversions": len(codes), "input_cm_v": float(np.mean(sampled_common_mode(trace, vdd, times))),
+                "pin_low_v": float(np.min(pins)), "pin_high_v": float(np.max(pins)),
+                "level_low_lsb": float(np.min(volts)) / LSB, "level_high_lsb": float(np.max(volts)) / LSB}
     if bench == "supply_ripple":
         if len(codes) < 9:
             raise MeasureError(f"{len(codes)} conversions, where one quiet and eight under ripple are needed")

@@ -227,3 +227,57 @@ def test_common_mode_is_taken_at_the_sampling_instant():
     del trace["vinn"]
     with pytest.raises(MeasureError, match="vinn"):
         measure.figures("transitions", trace, VDD)
+
+
+def test_input_range_reads_the_end_codes_and_the_pins():
+    span = 383.5 * LSB
+    volts = np.array([-span, span, -span, span])
+    good = np.round(measure.ideal_code(volts)).astype(int)
+    assert list(good) == [512, 3580, 512, 3580]
+    trace = synthetic_trace(volts, good)
+    for name in ["vinp", "vinn"]:
+        trace[name] = trace[name] + 0.15
+    found = measure.figures("input_range", trace, VDD)
+    assert found["conversions"] == 4
+    assert found["range_error_lsb"] < 0.1
+    assert found["input_cm_v"] == pytest.approx(1.05, abs=1e-6)
+    assert found["pin_high_v"] == pytest.approx(1.05 + span / 2, abs=1e-6)
+    assert found["pin_low_v"] == pytest.approx(1.05 - span / 2, abs=1e-6)
+    assert found["level_low_lsb"] == pytest.approx(-383.5, abs=1e-3)
+    assert found["level_high_lsb"] == pytest.approx(383.5, abs=1e-3)
+
+
+def test_input_range_error_counts_either_end_and_sign():
+    span = 383.5 * LSB
+    volts = np.array([-span, span, -span, span])
+    good = np.round(measure.ideal_code(volts)).astype(int)
+    for index, shift, error in [(0, 4, 1.0), (1, -12, 3.0), (3, 8, 2.0), (2, -2, 0.5)]:
+        codes = good.copy()
+        codes[index] += shift
+        found = measure.figures("input_range", synthetic_trace(volts, codes), VDD)
+        assert found["range_error_lsb"] == pytest.approx(error, abs=0.01)
+    # a code clipped at the top of the range instead of reaching its end code
+    clipped = good.copy()
+    clipped[[1, 3]] = 4095
+    assert measure.figures("input_range", synthetic_trace(volts, clipped), VDD)["range_error_lsb"] == pytest.approx(128.75, abs=0.01)
+
+
+def test_input_range_pins_are_taken_at_the_sampling_instant():
+    span = 383.5 * LSB
+    volts = np.array([-span, span])
+    trace = synthetic_trace(volts, np.round(measure.ideal_code(volts)).astype(int))
+    # a kick past the rail while sample_top is high must not count as the sampled pin
+    early = (trace["time"] >= 1e-6) & (trace["time"] < 1e-6 + PERIOD)
+    trace["vinp"][early] = 1.7
+    assert measure.figures("input_range", trace, VDD)["pin_high_v"] == pytest.approx(0.9 + span / 2, abs=1e-6)
+
+
+def test_input_range_fails_without_a_pin():
+    span = 383.5 * LSB
+    volts = np.array([-span, span])
+    trace = synthetic_trace(volts, np.round(measure.ideal_code(volts)).astype(int))
+    del trace["vinp"]
+    with pytest.raises(MeasureError, match="vinp"):
+        measure.figures("input_range", trace, VDD)
+    with pytest.raises(MeasureError, match="no conversion"):
+        measure.figures("input_range", synthetic_trace([], []), VDD)

@@ -69,7 +69,8 @@ the pinned Python packages of requirements.txt.
 | `make layout` | GDS of the comparator and the cdac, and the cdac's netlist for the converter's benches |
 | `make layout-plots` | the layout pictures in doc/plots/ |
 | `make plots` | the datasheet's plots from the last `signoff run` (RUN=folder for another) |
-| `make transitions` | the whole circuit half an LSB either side of the major transitions, at three input common modes and four corners |
+| `make transitions` | the whole circuit half an LSB either side of the major transitions, at three input common modes and four corners (JOBS runs side by side, 4 by default) |
+| `make input-range` | the whole circuit at the largest levels that both pins allow at input common modes of 0.75 and 1.05 V, at ss_cold and ff_hot |
 | `make crossed` | the block benches at seven crossed corners |
 
 .ci/run installs the apt packages it needs, checks that the tools are present, and runs `make test`

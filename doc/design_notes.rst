@@ -145,6 +145,20 @@ Systematic offset of the drawn latch
    from the next. Mirrored couplings now agree within 10% or 0.02 fF, and the offset is -0.06 to
    -0.08 mV at every corner. The latch's wiring rose from 98 to 127 fF.
 
+Preamp bandwidth under mismatch
+   The diode loads carried the difference between each side's 11 uA and a bleed of about 90% of
+   it, so a few percent of mismatch in the bleed, its reference or the tail moved the diode current
+   by half. Over 30 kit mismatch samples of the extracted preamp (preamp_range with the new
+   preamp_bandwidth_mismatch row) the lowest bandwidth over the three common modes fell to 32 MHz
+   at ss_cold and 42 MHz at ss_hot, 21 of the 60 samples under the 60 MHz that the residue rows
+   were sized with. The bleed now takes about three quarters of a larger side current (tail
+   15 x 1 um, 33 uA at tt), and both the bleed (4.5 x 4 um) and its reference (4.2 x 4 um from a
+   5 x 1 um nfet) are long, so they run at gm/id 3.6 with 2.6 mV of threshold sigma. The diode is
+   3 x 1.125 um at about 4 uA. The lowest sample is now 85 MHz (60 samples at ss_cold and ss_hot,
+   extracted), the offset sigma at ss_cold is 2.81 mV against 2.26 mV, the noise at ss_hot is
+   0.115 LSB against 0.103 LSB and every settle row holds. The preamp draws 44 uA at tt in place
+   of 24 uA. The tail is drawn as three 5 um fingers, the bias diode's width.
+
 Slow tail at the top plate after a one-sided DAC step
    cdac_settle steps one cdac side by 256 LSB into a preamp whose other input sits at VCM, so the
    preamp saturates. With the larger lvt pair the top plate then drifts by 0.33 LSB at ss_cold
@@ -419,11 +433,16 @@ within its two hours (see Solver and step control of the whole-circuit runs). Wi
 schematic convert_dc and supply_ripple had taken about 1200 to 1360 s alone. The whole-circuit
 benches and agreement now have 60 minutes, and transitions keeps 90.
 
-``make transitions`` gave the ideal code at all 14 levels in all 12 cases at 8a21098, before the
-break-before-make decode and the sampler changes. Started again on a later design while a CI run
-shared the cores, every one of its runs hit signoff's 30-minute time-out. Six of its cases were
-then run one by one on 9f08c4e (tt, ss_hot and ff_hot at VCM, ss_cold at VCM and VCM - 0.15 V,
-ff_hot at VCM - 0.15 V), and all six gave the ideal code at all 14 levels, the largest error from
-the ideal mean code being 0.005 LSB. A run took 1460 to 1690 analysis seconds with up to eight
-side by side. The other six cases were not run on that design, and neither ``make transitions``
-nor ``make crossed`` has been run on the drawn cdac.
+``make transitions JOBS=6`` on the design of 2ccda71 (extracted comparator and cdac, sampler and
+bias on their schematics) gave the ideal code at all 14 levels in all 12 cases, at the four corners
+and input common modes of 0.75, 0.9 and 1.05 V. The largest distance from the ideal mean code was
+0.086 LSB, at ss_hot and 1.05 V. A run took 777 to 970 analysis seconds with six side by side. The
+target had last been run whole at 8a21098, on the schematic cdac, with the same result.
+
+The command of ``make input-range``, with two runs side by side, converted on the same design the largest levels that both pins allow
+at input common modes of 0.75 and 1.05 V (+/-383.5 LSB, alternating in sign) at ss_cold and ff_hot.
+Every one of the 16 conversions gave its ideal code. The largest distance from the ideal mean code
+was 0.058 LSB (ss_cold, 1.05 V), and at the sampling instants the pins reached 0.3002 V and
+1.4989 V. A run took 222 to 281 analysis seconds.
+
+``make crossed`` has not been run on the drawn cdac.

@@ -278,7 +278,8 @@ Review of the drawn comparator and the repairs
 
 The netlists, layout script, benches, model and documents were read again once the comparator was
 drawn, with operating-point and AC runs of the extracted preamp over 30 kit mismatch samples at
-ss_cold and ss_hot. G1 and G2 are resolved by the drawn cdac, and G4 and G5 in the documents.
+ss_cold and ss_hot. G1 and G2 are resolved by the drawn cdac, G3 by the resized preamp, and G4
+and G5 in the documents and a make target.
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +314,17 @@ ss_cold and ss_hot. G1 and G2 are resolved by the drawn cdac, and G4 and G5 in t
        at tt (CI run of d241f82) are 256.02, 128.00, 63.95, 31.96, 15.99, 8.08, 4.01, 2.00 and
        1.00 LSB, so no 32-code step remains, and the model and the transistors give the same eight
        DC codes at tt.
+   * - G3
+     - The diode-load current was the difference between the pair current and a bleed of about 90%
+       of it, so over 30 mismatch samples of the extracted preamp the bandwidth spanned 46 to
+       77 MHz at ss_hot and 42 to 94 MHz at ss_cold, with 10 and 2 samples under the 60 MHz of the
+       settling budget. No settling row failed.
+     - minor
+     - The bleed takes three quarters of a 33 uA tail (tail 15 x 1 um), and the bleed and its
+       reference are 4 um long, so their current mismatch is about 1% (cells/preamp.spice, redrawn
+       from its size table).
+     - Own row preamp_bandwidth_mismatch on preamp_range, 30 fixed-seed samples at ss_cold and
+       ss_hot, lowest bandwidth over the three top-plate common modes at least 60 MHz. RESULT_G3
    * - G4
      - Either pin 0.3 to 1.5 V, an input common mode of 0.75 to 1.05 V and 2.4 Vpp of full scale
        contradict each other: at 1.05 V the full scale needs 1.65 V on VINP.

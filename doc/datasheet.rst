@@ -37,8 +37,9 @@ Block diagram
        locally from HI and LO so that a reference switch closes only after the VCM switch has
        opened, and the other way round.
    * - preamp
-     - NMOS pair (nfet_01v8_lvt) with pfet_01v8_lvt diode loads and a current bleed, 24 uA at tt
-       (17 to 35 uA over the corners) from NBIAS. Gain 7.9 to 9.9.
+     - NMOS pair (nfet_01v8_lvt) with pfet_01v8_lvt diode loads and a long current bleed that
+       carries three quarters of each side, 42.5 uA at tt (30.5 to 60.2 uA over the corners) from
+       NBIAS. Gain 7.2 to 8.3.
    * - latch
      - StrongARM latch with output inverters and an SR latch that holds the decision while the
        latch resets.
@@ -256,13 +257,20 @@ mode:
 The bottom plates sample the input and then move to VCM, so the sampled top plates sit near
 VCM - 0.93 x (input common mode - VCM), from 1.04 V at 0.75 V down to 0.76 V at 1.05 V. Over that
 span the preamplifier's gain and bandwidth rows and the settling rows of comparator_settle are met.
-Conversions of the whole circuit at the largest levels of this table at an input common mode of
-0.75 or 1.05 V (VCM +/- 0.15 V) have not been run yet.
+
+``make input-range`` converts the largest levels of this table at 0.75 and 1.05 V (VCM -/+ 0.15 V),
+half an LSB inside the range (+/-383.5 LSB), at ss_cold and ff_hot. The levels alternate in sign,
+so every sample follows a step of the whole range. On the design of commit 2ccda71 (extracted
+comparator and cdac) all 16 conversions gave their ideal code, at most 0.058 LSB from the ideal
+mean code, and the pins lay between 0.3002 and 1.4989 V at the sampling instants. ``make
+transitions`` converts half an LSB either side of the major transitions at the three common modes
+of the preamplifier rows, and on the same design it gave the ideal code at all 14 levels in all 12
+cases.
 
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone run of .ci/run on commit 019495a (signoff 1.6c, SIGNOFF PASS on
+Figures are from the clean-clone run of .ci/run on commit b846ee4 (signoff 1.6c, SIGNOFF PASS on
 all three configurations), except where a row names a make target. "Extracted" means the extracted
 comparator and cdac with the sampler and the bias on their schematics, and "model" the behavioural
 model, whose parameters come from block simulations that the same run makes at the same corner. Min
@@ -308,25 +316,25 @@ transient.
      - LSB
      - convert_dc, extracted
    * - SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats
-     - 59.33
-     - 59.93
-     - 60.35
+     - 59.29
+     - 59.91
+     - 60.34
      - 58 (60 stretch)
-     - 1.33 dB (stretch missed at ff_hot and tt)
+     - 1.29 dB (stretch missed at ff_hot and tt)
      - dB
      - model
    * - SNDR with a single LSB decision
-     - 58.55
-     - 59.16
-     - 59.62
+     - 58.40
+     - 59.12
+     - 59.58
      -
      -
      - dB
      - model
    * - Averaging gain of the four repeats
-     - 0.73
      - 0.76
-     - 0.88
+     - 0.79
+     - 0.92
      - 1.5 (stretch)
      - missed
      - dB
@@ -350,25 +358,25 @@ transient.
    * - Comparator offset sigma, 30 mismatch samples at ss_cold
      -
      -
-     - 2.26
+     - 2.81
      - 4
-     - 44%
+     - 30%
      - mV
      - comparator_offset, extracted
    * - Comparator offset sigma, 20 mismatch runs at each corner
-     - 2.55
-     - 2.58
-     - 2.81
+     - 2.26
+     - 2.26
+     - 2.34
      -
      -
      - mV
      - model's own runs, extracted
    * - Comparator noise, input-referred
-     - 0.086
-     - 0.093
-     - 0.109
-     - 0.35 (ss_hot, 0.103)
-     - 71%
+     - 0.091
+     - 0.103
+     - 0.123
+     - 0.35 (ss_hot, 0.115)
+     - 67%
      - LSB rms
      - comparator_noise deck, extracted, estimate from .noise (the row at ss_hot, the other corners through the model bench)
    * - Wrong decisions half an LSB from the 256 and 128 LSB steps, input CM 0.75, 0.9 and 1.05 V
@@ -380,15 +388,15 @@ transient.
      -
      - comparator_settle, extracted, three corners
    * - Residue error 25 ns after the 256 and 128 LSB steps, input CM 0.75, 0.9 and 1.05 V
-     - 0.008
+     - 0.014
      -
-     - 0.126
+     - 0.129
      - 0.25 (own)
-     - 50%
+     - 48%
      - LSB
      - comparator_settle, extracted, three corners
    * - DAC time constant after the 256 LSB step
-     - 0.51
+     - 0.52
      -
      - 0.87
      - 1 (own)
@@ -436,19 +444,19 @@ transient.
      - LSB
      - wakeup, extracted
    * - Bias start-up, PD release or a 10 us supply ramp, to 5%
-     - 0.025
-     - 0.032
-     - 0.047
+     - 0.024
+     - 0.033
+     - 0.048
      - 1 (0.5 own)
-     - 95% (91%)
+     - 95% (90%)
      - us
      - bias_startup, schematic
    * - Power, VDDA and the references, 1 MS/s
-     - 0.071
-     - 0.104
-     - 0.166
+     - 0.092
+     - 0.137
+     - 0.217
      - 0.5 (tt)
-     - 79%
+     - 73%
      - mW
      - convert_dc, extracted
    * - Power-down current of the analog blocks and the kit buffers, sum over VDDA, VDDD, VREFP, VREFN and VCM
@@ -468,35 +476,43 @@ transient.
      - LSB
      - agreement, model and extracted
    * - Preamplifier gain at top-plate CM 0.9 V
-     - 7.88
-     - 9.79
-     - 9.95
+     - 7.20
+     - 8.26
+     - 8.26
      -
      -
      -
      - preamp_range, extracted
    * - Preamplifier gain change at top-plate CM 0.76 and 1.04 V
-     - 0.3
+     - 0.06
      -
-     - 4.2
+     - 3.5
      - 20 (own)
-     - 79%
+     - 82%
      - %
      - preamp_range, extracted
    * - Preamplifier 3 dB bandwidth, lowest over top-plate CM 0.76 to 1.04 V
-     - 61
-     - 71
-     - 87
+     - 110
+     - 124
+     - 153
      -
      -
      - MHz
      - preamp_range, extracted
-   * - Preamplifier bandwidth change at top-plate CM 0.76 and 1.04 V
-     - 2.8
+   * - Preamplifier 3 dB bandwidth, lowest of 30 mismatch samples over top-plate CM 0.76 to 1.04 V, at ss_cold (ss_hot)
+     - 85.0 (92.5)
      -
-     - 6.9
+     -
+     - 60 (own)
+     - 42%
+     - MHz
+     - preamp_range, extracted
+   * - Preamplifier bandwidth change at top-plate CM 0.76 and 1.04 V
+     - 3.1
+     -
+     - 6.6
      - 20 (own)
-     - 66%
+     - 67%
      - %
      - preamp_range, extracted
    * - Largest voltage across a sampler device
@@ -504,7 +520,7 @@ transient.
      -
      - 2.02
      - VDDA
-     - exceeded by 0.04 to 0.07 V
+     - exceeded by 0.04 to 0.05 V
      - V
      - sampler_track, schematic, three corners
    * - Charge per conversion from VREFP, and returned to VREFN
@@ -553,7 +569,7 @@ difference between columns shows in the image as fixed-pattern stripes. The mode
 Gaussian draw, standardised so that the 100 offsets have exactly the mean and sigma that the model's
 own mismatch runs measure at the corner (20 fixed seeds, extracted comparator). Offsets are referred
 to the input through the attenuation that the simulated weights of the extracted cdac imply
-(0.716 to 0.794). For each column a least-squares line is fitted to the noiseless transfer from -460 to
+(0.729 to 0.799). For each column a least-squares line is fitted to the noiseless transfer from -460 to
 +460 LSB. The offset is the line's input offset in LSB at the converter input, and the gain error
 is its slope less one, in percent of full scale.
 
@@ -567,35 +583,35 @@ is its slope less one, in percent of full scale.
      - ss_hot
      - ff_hot
    * - Offset sigma (LSB)
-     - 1.46
-     - 1.51
-     - 1.44
-     - 1.52
+     - 1.27
+     - 1.25
+     - 1.23
+     - 1.35
    * - Largest offset (LSB)
-     - 4.27
-     - 4.38
-     - 4.18
-     - 4.47
+     - 3.79
+     - 3.74
+     - 3.69
+     - 3.98
    * - Gain error sigma (% of full scale)
      - 0.012
      - 0.012
      - 0.012
      - 0.013
    * - Largest gain error (% of full scale)
-     - 0.031
-     - 0.037
+     - 0.032
+     - 0.036
      - 0.038
-     - 0.041
+     - 0.042
    * - Comparator offset mean, sigma (mV), 20 runs
-     - -0.65, 2.58
-     - -0.68, 2.81
-     - -0.63, 2.67
-     - -0.70, 2.55
+     - -0.73, 2.26
+     - -0.75, 2.34
+     - -0.77, 2.30
+     - -0.68, 2.30
 
-The offset's effect on SNDR is small: the lowest SNDR of the 20 draws is 0.06 to 0.11 dB lower
+The offset's effect on SNDR is small: the lowest SNDR of the 20 draws is 0.05 to 0.11 dB lower
 without it.
 
-Column offset is almost all comparator offset, about 1.5 LSB rms, and is left for the panel's dark-frame
+Column offset is almost all comparator offset, about 1.3 LSB rms, and is left for the panel's dark-frame
 correction, since TAVAC has no trim. The gain spread from the capacitors is two orders of magnitude
 below one LSB at full scale.
 
@@ -611,8 +627,8 @@ drawn cdac's wiring adds about 6 uW to VDDA and 0.15 uW to the references agains
 
    * - Supply
      - uW
-   * - VDDA: preamplifier (24.4 uA, from bias_startup at tt)
-     - 44
+   * - VDDA: preamplifier (42.5 uA, from bias_startup at tt)
+     - 76
    * - VDDA: bias, latch, samplers, DAC decode and their switching
      - 60
    * - VREFP and VREFN
@@ -620,7 +636,7 @@ drawn cdac's wiring adds about 6 uW to VDDA and 0.15 uW to the references agains
    * - VCM
      - 0.02
    * - Total, as the power row counts it
-     - 104.5
+     - 137.1
    * - VDDD: the kit buffers between the controller and the analog blocks
      - 5.4
 
@@ -657,7 +673,7 @@ ff_hot.
      - under 0.0001
      - under 0.0001
      - 0.0002
-     - 0.0002
+     - 0.0001
    * - Sum, as the row counts it (pd_current_ua)
      - 0.232
      - 0.194
@@ -675,7 +691,8 @@ Crossed corners
 ``make crossed`` runs the block benches (bias_startup, sampler_track, cdac_settle, comparator_noise
 and comparator_settle at VCM) at seven corners that the locked ones leave out. The figures below are
 from its last run, with the extracted comparator, the schematic cdac, the break-before-make decode
-and the resized sampler of ce48dd3. It has not been run on the drawn cdac. Every figure that a row
+and the resized sampler of ce48dd3. It has not been run on the drawn cdac or on the preamplifier
+with the long bleed. Every figure that a row
 holds at the locked corners met that row's limit there too.
 
 .. list-table::
@@ -778,13 +795,13 @@ Layout
 layout/comparator.py draws the preamplifier and the latch with gdstk from one table of device sizes
 and one short floorplan per cell. The preamplifier's input pair is four 8 um fingers a side in an
 AABBBBAA row with dummies at both ends, its diode loads and bleeds are mirrored beside it, and its
-tail is two 5 um fingers, the width of the bias diode that it copies. The latch's input pair and
+tail is three 5 um fingers, the width of the bias diode that it copies. The latch's input pair and
 both cross-coupled pairs are interdigitated. Every latch row that holds both halves is
 point-symmetric (rotated by 180 degrees with P and N exchanged it maps onto itself), its met2 tracks
 are centred on the row, and rail strips on poly, li1 and met2 shield one row from the next, so that
 every coupling into DP/DN, SP/SN, IP/IN and OUTP/OUTN is matched by its mirror within 10% or
 0.02 fF. Substrate and n-well tap rings surround each cell. The mismatch-free offset of the
-extracted comparator is -0.06 to -0.08 mV over the four corners (schematic -0.08 to 0.01 mV).
+extracted comparator is -0.06 to -0.08 mV over the four corners (schematic -0.08 to -0.09 mV).
 
 .. list-table::
    :header-rows: 1
@@ -796,8 +813,8 @@ extracted comparator is -0.06 to -0.08 mV over the four corners (schematic -0.08
      - DRC (KLayout and Magic)
      - LVS (netgen)
    * - preamp
-     - 594.6 um2
-     - 81.3 fF
+     - 858.7 um2
+     - 108.6 fF
      - no violation
      - 9 devices and 7 ports match
    * - latch
@@ -889,12 +906,12 @@ layout pictures by ``make layout-plots``.
 Limits and open points
 ----------------------
 
-- The averaging-gain stretch row is missed (0.73 to 0.88 dB against 1.5 dB). The comparator noise,
-  0.086 to 0.109 LSB rms, lies below the noise at which four repeats pay off. In the sweep of
-  ``make plots`` at ff_hot the repeats gain 1.51 dB at 0.30 LSB, where the SNDR with the repeats
-  is 58.09 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
+- The averaging-gain stretch row is missed (0.76 to 0.92 dB against 1.5 dB). The comparator noise,
+  0.091 to 0.123 LSB rms, lies below the noise at which four repeats pay off. In the sweep of
+  ``make plots`` at ff_hot the repeats gain at most 1.49 dB, at 0.30 LSB, where the SNDR with the
+  repeats is 58.17 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
   met. No resizing of the comparator for it has been tried.
-- The model-SNDR stretch row is missed at ff_hot (59.33 dB) and tt (59.93 dB) against 60 dB with
+- The model-SNDR stretch row is missed at ff_hot (59.29 dB) and tt (59.91 dB) against 60 dB with
   the drawn array's weights, whose largest major-carry error is 0.18 LSB at ff_hot. It was met at
   60.03 dB with the weights counted from the schematic's capacitors. No trim of the array for it
   has been tried.
@@ -913,7 +930,7 @@ Limits and open points
   (see Input range). ``make transitions`` and ``make crossed`` have not been run on the drawn cdac.
 - The references and VCM are ideal sources behind 10 ohm in every bench. The charge that the
   arrays draw is given above for the reference buffers that the panel must provide.
-- The column offset of about 1.5 LSB rms is left to the panel's offset correction, since there is
+- The column offset of about 1.3 LSB rms is left to the panel's offset correction, since there is
   no trim.
 - PD clears DATA, so codes must be read before PD is asserted.
 - The controller's power and leakage are not simulated on transistors. Its Liberty leakage at the

@@ -148,16 +148,17 @@ Systematic offset of the drawn latch
 Preamp bandwidth under mismatch
    The diode loads carried the difference between each side's 11 uA and a bleed of about 90% of
    it, so a few percent of mismatch in the bleed, its reference or the tail moved the diode current
-   by half. Over 30 kit mismatch samples of the extracted preamp (preamp_range with the new
-   preamp_bandwidth_mismatch row) the lowest bandwidth over the three common modes fell to 32 MHz
-   at ss_cold and 42 MHz at ss_hot, 21 of the 60 samples under the 60 MHz that the residue rows
-   were sized with. The bleed now takes about three quarters of a larger side current (tail
+   by half. Over 30 kit mismatch samples of the extracted preamp (``signoff sim`` of preamp_range
+   with the new preamp_bandwidth_mismatch row, on 67fe59d) the lowest bandwidth over the three
+   common modes fell to 32 MHz at ss_cold and 42 MHz at ss_hot, 21 of the 60 samples under the
+   60 MHz that the residue rows were sized with. The bleed now takes about three quarters of a larger side current (tail
    15 x 1 um, 33 uA at tt), and both the bleed (4.5 x 4 um) and its reference (4.2 x 4 um from a
    5 x 1 um nfet) are long, so they run at gm/id 3.6 with 2.6 mV of threshold sigma. The diode is
-   3 x 1.125 um at about 4 uA. The lowest sample is now 85 MHz (60 samples at ss_cold and ss_hot,
-   extracted), the offset sigma at ss_cold is 2.81 mV against 2.26 mV, the noise at ss_hot is
-   0.115 LSB against 0.103 LSB and every settle row holds. The preamp draws 44 uA at tt in place
-   of 24 uA. The tail is drawn as three 5 um fingers, the bias diode's width.
+   3 x 1.125 um at about 4 uA. In the CI run of b846ee4 the lowest sample is 85.0 MHz at ss_cold
+   and 92.5 MHz at ss_hot, the offset sigma at ss_cold is 2.81 mV against 2.26 mV, the noise at
+   ss_hot is 0.115 LSB against 0.103 LSB and every settle row holds. The preamp draws 42.5 uA at
+   tt in place of 24.4 uA, which raises the power at tt from 0.104 to 0.137 mW. The tail is drawn
+   as three 5 um fingers, the bias diode's width.
 
 Slow tail at the top plate after a one-sided DAC step
    cdac_settle steps one cdac side by 256 LSB into a preamp whose other input sits at VCM, so the
@@ -369,7 +370,7 @@ Run history
 -----------
 
 The figures of the README and the datasheet come from one ``bash .ci/run`` on a clean clone of
-commit 019495a (signoff 1.6c), beside a copy of ../shared and with an empty HOME. It exited 0, all
+commit b846ee4 (signoff 1.6c), beside a copy of ../shared and with an empty HOME. It exited 0, all
 three configurations ended SIGNOFF PASS, every row was met but the two stretch rows, and the six
 planted faults were caught:
 
@@ -384,15 +385,15 @@ planted faults were caught:
    * - one-unit bridge, in the layout's size table and the schematic (signoff/cdac.toml)
      - cdac_weight_error 0.80 to 0.86 LSB against 0.25 LSB
    * - the same one-unit bridge (signoff/tavac.toml)
-     - model SNDR 55.8 to 56.5 dB against 58 dB
+     - model SNDR 55.67 to 56.65 dB against 58 dB
    * - bit 8's VREFP switch at one unit's width, in both
-     - DAC time constant 2.5 to 5.1 ns against 1 ns
+     - DAC time constant 2.47 to 5.05 ns against 1 ns
    * - data loaded on the last repeat
-     - logic_bench fails
+     - logic_bench fails (3354 failures)
    * - latch cross-coupled gate on the wrong side (signoff/comparator.toml)
-     - caught
+     - caught by LVS
 
-The whole run took 56 minutes 42 seconds and 394 CPU minutes on 8 cores. Analysis seconds of each
+The whole run took 35 minutes 59 seconds and 259 CPU minutes on 8 cores. Analysis seconds of each
 whole-circuit run, from its own ``rusage time``, with one thread a run and up to eight runs side by
 side, the first ones beside the two smaller configurations:
 
@@ -406,25 +407,30 @@ side, the first ones beside the two smaller configurations:
      - ss_hot
      - ff_hot
    * - convert_dc (8.9 us)
-     - 1253
-     - 1236
-     - 1204
-     - 1249
+     - 827
+     - 845
+     - 837
+     - 854
    * - supply_ripple (9.9 us)
-     - 1074
-     - 1094
-     - 951
-     - 1119
+     - 833
+     - 728
+     - 732
+     - 818
    * - wakeup (4.9 us)
-     - 501
-     - 456
-     - 475
-     - 580
+     - 354
+     - 290
+     - 333
+     - 410
    * - agreement's convert_dc (8.9 us), beside its cdac_weights
-     - 1139
+     - 645
      -
      -
      -
+
+The clean-clone run of 019495a, with the earlier preamp, had taken 56 minutes 42 seconds and 394
+CPU minutes, with convert_dc at 1204 to 1253 s, supply_ripple at 951 to 1119 s and wakeup at 456 to
+580 s. Its circuits differ only in the preamp, and the cause of the shorter run times was not
+examined.
 
 The clean-clone run of d241f82, before KLU and ``xtrtol``, had taken 119 minutes 50 seconds and
 757 CPU minutes, with convert_dc at 3107 to 3434 s, supply_ripple at 2875 to 3214 s, wakeup at
@@ -439,8 +445,9 @@ and input common modes of 0.75, 0.9 and 1.05 V. The largest distance from the id
 0.086 LSB, at ss_hot and 1.05 V. A run took 777 to 970 analysis seconds with six side by side. The
 target had last been run whole at 8a21098, on the schematic cdac, with the same result.
 
-The command of ``make input-range``, with two runs side by side, converted on the same design the largest levels that both pins allow
-at input common modes of 0.75 and 1.05 V (+/-383.5 LSB, alternating in sign) at ss_cold and ff_hot.
+The command of ``make input-range``, with two runs side by side, converted on the same design the
+largest levels that both pins allow at input common modes of 0.75 and 1.05 V (+/-383.5 LSB,
+alternating in sign) at ss_cold and ff_hot.
 Every one of the 16 conversions gave its ideal code. The largest distance from the ideal mean code
 was 0.058 LSB (ss_cold, 1.05 V), and at the sampling instants the pins reached 0.3002 V and
 1.4989 V. A run took 222 to 281 analysis seconds.

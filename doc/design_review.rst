@@ -324,15 +324,21 @@ and G5 in the documents and a make target.
        reference are 4 um long, so their current mismatch is about 1% (cells/preamp.spice, redrawn
        from its size table).
      - Own row preamp_bandwidth_mismatch on preamp_range, 30 fixed-seed samples at ss_cold and
-       ss_hot, lowest bandwidth over the three top-plate common modes at least 60 MHz. RESULT_G3
+       ss_hot, lowest bandwidth over the three top-plate common modes at least 60 MHz. In the CI run
+       of b846ee4 the lowest sample gives 85.0 MHz at ss_cold and 92.5 MHz at ss_hot (before: 32
+       and 42 MHz), with comparator_offset_extracted at 2.81 mV, the noise at ss_hot at 0.115 LSB
+       and every settle row met.
    * - G4
      - Either pin 0.3 to 1.5 V, an input common mode of 0.75 to 1.05 V and 2.4 Vpp of full scale
        contradict each other: at 1.05 V the full scale needs 1.65 V on VINP.
      - minor
      - The datasheet gives the differential range at each input common mode with both pins
        inside 0.3 to 1.5 V, from 2.4 Vpp at 0.9 V down to 1.8 Vpp at 0.75 and 1.05 V.
-     - Datasheet, Input range. The conversions at the largest of those levels at VCM +/- 0.15 V,
-       at ss_cold and ff_hot, are still to be run.
+     - Datasheet, Input range. The command of ``make input-range`` on the design of 2ccda71
+       converted +/-383.5 LSB at VCM +/- 0.15 V at ss_cold and ff_hot, and all 16 conversions gave
+       the ideal code, at most 0.058 LSB from the ideal mean code, with the pins between 0.3002
+       and 1.4989 V at the sampling instants. ``make transitions`` at the same common modes gave
+       the ideal code at all 14 levels in all 12 cases (design notes, Run history).
    * - G5
      - The power-down current was called the sum over every pin, but the controller runs in
        Icarus, so VDDD carries only the kit buffers. The controller's Liberty leakage at the fast
@@ -340,7 +346,7 @@ and G5 in the documents and a make target.
      - minor
      - The README and the datasheet say that the row counts the analog blocks and the kit
        buffers, as the specification counts power, and give the controller's leakage beside it.
-     - README, Key figures, and datasheet, Power: 0.71 uA at ff_hot in the CI run of d241f82,
+     - README, Key figures, and datasheet, Power: 0.73 uA at ff_hot in the CI run of b846ee4,
        with 2.7 uA (5.3 uW) of controller leakage from the flow's Liberty power report beside it.
 
 Review of the cdac layout plan

@@ -24,24 +24,25 @@ figure.
 
 ## Key figures
 
-From one `bash .ci/run` on a clean clone of commit 019495a (signoff 1.6c), which ended SIGNOFF
+From one `bash .ci/run` on a clean clone of commit b846ee4 (signoff 1.6c), which ended SIGNOFF
 PASS on all three configurations. Min and max are over the corners tt, ss_cold, ss_hot and ff_hot,
 and typ is tt. "Extracted" means the extracted comparator and cdac with the sampler and the bias on
-their schematics. The run took 56 min 42 s on 8 cores, and the Run history section of
+their schematics. The run took 36 min on 8 cores, and the Run history section of
 doc/design_notes.rst gives the analysis seconds of every whole-circuit run.
 
 | Parameter | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
 | DC line error, eight levels over 90% of full scale (LSB) | 0.571 | 0.571 | 0.572 | 2 | extracted |
-| SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats (dB) | 59.33 | 59.93 | 60.35 | 58 (60 stretch) | model |
-| Averaging gain of the four repeats (dB) | 0.73 | 0.76 | 0.88 | 1.5 (stretch, missed) | model |
-| Comparator offset sigma, 30 samples at ss_cold (mV) | | | 2.26 | 4 | extracted |
-| Comparator noise, input-referred (LSB rms) | 0.086 | 0.093 | 0.109 | 0.35 | extracted, estimate from .noise |
+| SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats (dB) | 59.29 | 59.91 | 60.34 | 58 (60 stretch) | model |
+| Averaging gain of the four repeats (dB) | 0.76 | 0.79 | 0.92 | 1.5 (stretch, missed) | model |
+| Comparator offset sigma, 30 samples at ss_cold (mV) | | | 2.81 | 4 | extracted |
+| Comparator noise, input-referred (LSB rms) | 0.091 | 0.103 | 0.123 | 0.35 | extracted, estimate from .noise |
+| Preamplifier bandwidth, lowest of 30 samples at ss_cold and ss_hot (MHz) | 85.0 | | | 60 (own) | extracted |
 | Mid-scale code movement under 50 mVpp supply ripple (LSB) | 0 | 0 | 0 | 2 | extracted |
 | PD release to the first conversion within 2 LSB (us) | 1.401 | 1.401 | 1.401 | 2 | extracted |
 | Power-down current, analog blocks and kit buffers (uA) | 0.19 | 0.23 | 0.73 | 2 | extracted |
-| Power, VDDA and the references, 1 MS/s (mW) | 0.071 | 0.104 | 0.166 | 0.5 at tt | extracted |
-| Bias start-up (us) | 0.025 | 0.032 | 0.047 | 1 | schematic |
+| Power, VDDA and the references, 1 MS/s (mW) | 0.092 | 0.137 | 0.217 | 0.5 at tt | extracted |
+| Bias start-up (us) | 0.024 | 0.033 | 0.048 | 1 | schematic |
 
 The power-down row counts the analog blocks and the kit buffers between the controller and the
 circuit, as the specification counts power. The controller itself runs in Icarus, so its leakage is

@@ -47,9 +47,9 @@ xdrive_hi0 hi0_src hi0 vdda drive_buf2
 xsampp vinp sample bootp vdda 0 sampler
 xsampn vinn sample bootn vdda 0 sampler
 xdacp topp vinp bootp sample sample_top hi8 park hi6 park hi4 park hi2 park hi0
-+ park lo7 park lo5 park lo3 park lo1 park vrefp vrefn vcm vdda 0 cdac
++ park lo7 park lo5 park lo3 park lo1 park park park vrefp vrefn vcm vdda 0 cdac
 xdacn topn vinn bootn sample sample_top park lo7 park lo5 park lo3 park lo1 park
-+ hi8 park hi6 park hi4 park hi2 park hi0 vrefp vrefn vcm vdda 0 cdac
++ hi8 park hi6 park hi4 park hi2 park hi0 park park vrefp vrefn vcm vdda 0 cdac
 
 * comparator input
 xbias park nbias vdda 0 bias

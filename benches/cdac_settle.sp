@@ -28,7 +28,7 @@ xdrive_hi0 hi0_src hi0 vdda drive_buf2
 * device under test and its neighbours
 xsamp vin sample boot vdda 0 sampler
 xdac top vin boot sample sample_top hi8 park park park park park park park hi0
-+ park park park park park park park park park vrefp vrefn vcm vdda 0 cdac
++ park park park park park park park park park park park vrefp vrefn vcm vdda 0 cdac
 xbias park nbias vdda 0 bias
 xpre top vcm outp outn nbias vdda 0 preamp
 coutp outp 0 10f

@@ -64,9 +64,9 @@ vdacin dacinsrc 0 {vcm}
 rdacinp dacinsrc dacinp 100
 rdacinn dacinsrc dacinn 100
 xdacp topp dacinp park park sampletop park park park park park park park park park park park park park park park park park park
-+ vrefp vrefn vcmp vdda 0 cdac
++ park park vrefp vrefn vcmp vdda 0 cdac
 xdacn topn dacinn park park sampletop park park park park park park park park park park park park park park park park park park
-+ vrefp vrefn vcmn vdda 0 cdac
++ park park vrefp vrefn vcmn vdda 0 cdac
 cwtopp topp 0 6f
 cwtopn topn 0 6f
 xbiasdac pd nbiasdac vdda 0 bias

@@ -40,9 +40,9 @@ xdrive_lo7bus lo7bus_src lo7bus vdda drive_buf2
 xsampp vinp sample bootp vdda 0 sampler
 xsampn vinn sample bootn vdda 0 sampler
 xdacp topp vinp bootp sample sample_top hi8bus hi7bus park park park park park park park
-+ park lo7bus park park park park park park park vrefp vrefn vcm vdda 0 cdac
++ park lo7bus park park park park park park park park park vrefp vrefn vcm vdda 0 cdac
 xdacn topn vinn bootn sample sample_top park lo7bus park park park park park park park
-+ hi8bus hi7bus park park park park park park park vrefp vrefn vcm vdda 0 cdac
++ hi8bus hi7bus park park park park park park park park park vrefp vrefn vcm vdda 0 cdac
 
 * comparator
 xbias park nbias vdda 0 bias

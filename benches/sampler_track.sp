@@ -21,7 +21,7 @@ xdrive_sample_top top_src sample_top vdda drive_buf2
 * device under test
 xsamp vin sample boot vdda 0 sampler
 xdac top vin boot sample sample_top park park park park park park park park park
-+ park park park park park park park park park vrefp vrefn vcm vdda 0 cdac
++ park park park park park park park park park park park vrefp vrefn vcm vdda 0 cdac
 
 .tran 0.05n 950n
 .save v(vin) v(boot) v(top) v(sample) v(vdda) v(xdac.bp8) v(xsamp.ctop) v(xsamp.cbot) v(xsamp.gate) v(xsamp.mid) v(xsamp.gndon) v(xsamp.dison)

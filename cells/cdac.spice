@@ -54,7 +54,7 @@ xcmpl BP CMONB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w={wcm} l=0.35 ad={0.29*wcm}
 
 .ends cdac_bit
 
-.subckt cdac TOP VIN BOOT SAMPLE SAMPLE_TOP HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 VREFP VREFN VCM VDDA VSS
+.subckt cdac TOP VIN BOOT SAMPLE SAMPLE_TOP HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 HIT LOT VREFP VREFN VCM VDDA VSS
 
 * sample complements
 xsinvp SAMPLEB SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,8 +69,6 @@ xtinvn SAMPLE_TOPB SAMPLE_TOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xlatep SAMPLE_LATE SAMPLEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlaten SAMPLE_LATE SAMPLEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlatecap SAMPLE_LATE VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 mult=1
-xlatebp SAMPLE_LATEB SAMPLE_LATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatebn SAMPLE_LATEB SAMPLE_LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * top-plate reset
 * lvt transmission gates, because at ss_cold a plain device passing 0.9 V is below threshold; the LSB-segment node
@@ -119,10 +117,10 @@ xbit1 BP1 HI1 LO1 SAMPLE_LATE BOOT VIN VREFP VREFN VCM VDDA VSS cdac_bit
 xbit0 BP0 HI0 LO0 SAMPLE_LATE BOOT VIN VREFP VREFN VCM VDDA VSS cdac_bit
 + wup=1 wsel=0.42 wlate=0.42 wcmb=1 wrpb=0.42 wrnb=0.42 wrngp=0.42 wrngn=0.42 win=0.42 wrp=0.6 wrn=0.42 wcm=1.5
 
-* termination, VIN or VCM only
-xint BPT BOOT VIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcmtnl BPT SAMPLE_LATEB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcmtpl BPT SAMPLE_LATE VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* termination
+* switched like bit 0, so HIT and LOT move it half an LSB in the refinement mode; both stay low otherwise
+xbitt BPT HIT LOT SAMPLE_LATE BOOT VIN VREFP VREFN VCM VDDA VSS cdac_bit
++ wup=1 wsel=0.42 wlate=0.42 wcmb=1 wrpb=0.42 wrnb=0.42 wrngp=0.42 wrngn=0.42 win=0.42 wrp=0.6 wrn=0.42 wcm=1.5
 
 * dummy ring
 * both plates on VSS, around the array and between the TOP and LSBTOP units

@@ -4,6 +4,8 @@ from pathlib import Path
 
 # nets whose every coupling is kept: the floating top plates and the bottom plates that drive them
 KEPT = re.compile(r"(?i)(top|lsbtop|bp[0-8t])")
+# the sampler bootstraps BOOT on VIN, so their coupling stays a coupling
+KEPT_PAIRS = {frozenset(("BOOT", "VIN"))}
 GROUND = "VSS"
 SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 
@@ -23,10 +25,12 @@ def decouple(text, cell):
     """The cell's extracted netlist with parallel devices merged and couplings off the signal path grounded.
 
     Parallel transistor fingers become one device. MIM units of one size between the same two nets become
-    one instance with m set to their count, since the kit's MIM has two inner nodes of its own; a dummy
+    one instance with m and mult set to their count, since the kit's MIM has two inner nodes of its own and
+    draws the mismatch of N units only with mult = N; a dummy
     with both plates on one net is left out. A coupling capacitor between two nets that are neither a top
     plate nor a bottom plate becomes one capacitor from each of its nets to ground, so every net keeps its
-    whole capacitance. Every coupling into TOP, LSBTOP and the bottom plates stays as extracted.
+    whole capacitance. Every coupling into TOP, LSBTOP and the bottom plates, and from BOOT to VIN, stays as
+    extracted.
     """
     lines = text.replace("\n+", " ").split("\n")
     start = next((i for i, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}\s", line)), None)
@@ -77,7 +81,8 @@ def decouple(text, cell):
             if len(words) < 4:
                 raise NetlistError(f"capacitor line too short: {line}")
             first, second, value = words[1], words[2], farads(words[3])
-            if KEPT.fullmatch(first) or KEPT.fullmatch(second) or GROUND in (first, second):
+            if (KEPT.fullmatch(first) or KEPT.fullmatch(second) or GROUND in (first, second)
+                    or frozenset((first.upper(), second.upper())) in KEPT_PAIRS):
                 kept.append(line)
                 continue
             for net in (first, second):
@@ -87,7 +92,7 @@ def decouple(text, cell):
 
     body = kept + [" ".join(nodes) + " " + " ".join(f"{k}={v}" for k, v in sizes.items())
                    for nodes, sizes in fingers.values()]
-    body += [f"{name} {first} {second} {model} " + " ".join(f"{k}={v}" for k, v in sizes) + f" m={count}"
+    body += [f"{name} {first} {second} {model} " + " ".join(f"{k}={v}" for k, v in sizes) + f" m={count} mult={count}"
              for (first, second, model, sizes), (name, count) in mims.items()]
     body += [f"cground{index} {net} {GROUND} {value:.6g}" for index, (net, value) in enumerate(grounded.items())]
     return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"

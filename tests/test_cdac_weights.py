@@ -138,6 +138,18 @@ def test_extra_capacitance_on_lsbtop_moves_the_32_code_carry(tmp_path, monkeypat
     assert model.weight_error_lsb(residues) == pytest.approx(expected_lsb[4], rel=0.02)
     assert gain == pytest.approx(model.array_lsb(weights) * 512 / (model.VREFP - model.VREFN), rel=1e-3)
 
+    # the top segment's carries, and the p side's termination, as heavy as bit 0 behind the same bridge
+    log = (tmp_path / "cdac_weights.log").read_text()
+    carries = expected[4:] / model.array_lsb(model.weights_from_residues(expected))
+    assert deck.value(log, "carry_spread_lsb") == pytest.approx(carries.max() - carries.min(), abs=0.01)
+    assert deck.value(log, "carry_mean_lsb") == pytest.approx(carries.mean(), abs=0.005)
+    assert deck.value(log, "termination_ratio_hit") == pytest.approx(0.5, abs=0.005)
+    assert deck.value(log, "termination_ratio_lot") == pytest.approx(0.5, abs=0.005)
+    assert deck.value(log, "termination_hit_v") == pytest.approx(residues[0] / 2, rel=0.01)
+    assert deck.value(log, "termination_lot_v") == pytest.approx(-residues[0] / 2, rel=0.01)
+    # the preamp pair couples about a tenth of the TOPP step into TOPN
+    assert deck.value(log, "termination_topn_lsb") < 0.1
+
 
 def test_the_weighed_gain_is_the_array_gain_and_scales_with_the_weights():
     array = model.ideal_array(node_parasitic=3e-15)

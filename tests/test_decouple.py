@@ -41,14 +41,18 @@ def test_couplings_off_the_signal_path_go_to_ground_and_every_net_keeps_its_capa
     assert frozenset(("xbit8_cmon", "VSS")) in coupled
     assert frozenset(("TOP", "xbit8_rpb")) in coupled
     assert frozenset(("bp8", "xbit8_cmon")) in coupled
+    assert frozenset(("BOOT", "VIN")) in coupled
+    assert frozenset(("BOOT", "xbit8_rpb")) not in coupled
+    assert capacitance(after, "BOOT") == pytest.approx(21.2e-15, rel=1e-5)
 
 
 def test_mim_units_of_one_size_on_the_same_nets_merge_and_shorted_dummies_go():
     rows = lines_of(decouple.decouple(CASE.read_text(), "cdac"))
-    mims = {(row[1], row[2], row[4], row[5]): row[6] for row in rows if row[0][0] in "xX" and "cap_mim" in row[3]}
-    # X3 and X5 merge; X6 has another size and X7 its plates the other way round, so both stay apart
-    assert mims == {("TOP", "bp8", "l=3", "w=3"): "m=2", ("TOP", "bp8", "l=3.14", "w=3.14"): "m=1",
-                    ("bp8", "TOP", "l=3", "w=3"): "m=1"}
+    mims = {(row[1], row[2], row[4], row[5]): row[6:] for row in rows if row[0][0] in "xX" and "cap_mim" in row[3]}
+    # X3 and X5 merge, with mult beside m so that the kit draws the mismatch of two units; X6 has another size
+    # and X7 its plates the other way round, so both stay apart
+    assert mims == {("TOP", "bp8", "l=3", "w=3"): ["m=2", "mult=2"], ("TOP", "bp8", "l=3.14", "w=3.14"): ["m=1", "mult=1"],
+                    ("bp8", "TOP", "l=3", "w=3"): ["m=1", "mult=1"]}
 
 
 def test_a_missing_cell_or_a_garbled_capacitor_fails():

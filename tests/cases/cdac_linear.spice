@@ -1,7 +1,7 @@
 * linear cdac: ideal switches and plain capacitors, with the ports and inner node names of cells/cdac.spice
 * extra puts a capacitance from LSBTOP to VSS that the bridge (16 units over 15) does not absorb
 .subckt cdac TOP VIN BOOT SAMPLE SAMPLE_TOP HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0
-+ VREFP VREFN VCM VDDA VSS unit=20f extra=0
++ HIT LOT VREFP VREFN VCM VDDA VSS unit=20f extra=0
 
 * top-plate reset
 .model reset sw vt=0.9 vh=0.1 ron=100 roff=1e15
@@ -9,7 +9,8 @@ stop TOP VCM SAMPLE_TOP VSS reset
 slsb LSBTOP VCM SAMPLE_TOP VSS reset
 
 * bottom plates
-* the input while SAMPLE is high, else VREFP for HI, VREFN for LO and VCM for neither
+* the input while SAMPLE is high, else VREFP for HI, VREFN for LO and VCM for neither; the termination
+* follows HIT and LOT
 bbp8 DBP8 VSS v=v(SAMPLE) / v(VDDA) * v(VIN) + (1 - v(SAMPLE) / v(VDDA))
 + * (v(HI8) * v(VREFP) + v(LO8) * v(VREFN) + (v(VDDA) - v(HI8) - v(LO8)) * v(VCM)) / v(VDDA)
 bbp7 DBP7 VSS v=v(SAMPLE) / v(VDDA) * v(VIN) + (1 - v(SAMPLE) / v(VDDA))
@@ -28,7 +29,8 @@ bbp1 DBP1 VSS v=v(SAMPLE) / v(VDDA) * v(VIN) + (1 - v(SAMPLE) / v(VDDA))
 + * (v(HI1) * v(VREFP) + v(LO1) * v(VREFN) + (v(VDDA) - v(HI1) - v(LO1)) * v(VCM)) / v(VDDA)
 bbp0 DBP0 VSS v=v(SAMPLE) / v(VDDA) * v(VIN) + (1 - v(SAMPLE) / v(VDDA))
 + * (v(HI0) * v(VREFP) + v(LO0) * v(VREFN) + (v(VDDA) - v(HI0) - v(LO0)) * v(VCM)) / v(VDDA)
-bbpt DBPT VSS v=v(SAMPLE) / v(VDDA) * v(VIN) + (1 - v(SAMPLE) / v(VDDA)) * v(VCM)
+bbpt DBPT VSS v=v(SAMPLE) / v(VDDA) * v(VIN) + (1 - v(SAMPLE) / v(VDDA))
++ * (v(HIT) * v(VREFP) + v(LOT) * v(VREFN) + (v(VDDA) - v(HIT) - v(LOT)) * v(VCM)) / v(VDDA)
 rbp8 DBP8 BP8 100
 rbp7 DBP7 BP7 100
 rbp6 DBP6 BP6 100

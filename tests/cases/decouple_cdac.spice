@@ -12,4 +12,6 @@ C0 xbit8_cmon xbit8_rpb 2.0f
 C1 TOP xbit8_rpb 0.5f
 C2 bp8 xbit8_cmon 1.5e-15
 C3 xbit8_rpb VSS 3f
+C4 BOOT VIN 21f
+C5 BOOT xbit8_rpb 0.2f
 .ends

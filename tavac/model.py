@@ -74,15 +74,24 @@ class Array:
     def capacitance(self):
         return self.weights()[2]
 
+    @property
+    def termination_hit(self):
+        return self.weights()[1]
+
+    termination_lot = termination_hit
+
 
 @dataclasses.dataclass
 class Side:
-    """One side of the CDAC as simulated: bits 8 to 0 in top-plate volts per volt of bottom-plate move, and the
-    input's gain in top-plate volts per volt. array holds the capacitors that mismatch draws scale it by."""
+    """One side of the CDAC as simulated: bits 8 to 0 and the termination's two moves (towards VREFP on HIT,
+    towards VREFN on LOT) in top-plate volts per volt of bottom-plate move, and the input's gain in top-plate
+    volts per volt. array holds the capacitors that mismatch draws scale it by."""
 
     bits: np.ndarray
     gain: float
     array: Array
+    termination_hit: float
+    termination_lot: float
 
     @property
     def capacitance(self):
@@ -91,8 +100,10 @@ class Side:
     def drawn(self, generator, coefficient, farads_per_um2):
         """A copy scaled, weight by weight, as a draw of the kit's MIM mismatch scales the nominal array."""
         drawn = self.array.drawn(generator, coefficient, farads_per_um2)
+        termination = drawn.termination_hit / self.array.termination_hit
         return Side(bits=self.bits * drawn.bits / self.array.bits, gain=self.gain * drawn.gain / self.array.gain,
-                    array=drawn)
+                    array=drawn, termination_hit=self.termination_hit * termination,
+                    termination_lot=self.termination_lot * termination)
 
 
 def ideal_array(unit=19.845e-15, node_parasitic=0.0):
@@ -106,11 +117,14 @@ def attenuation(positive, negative):
     return (positive.gain + negative.gain) / 2
 
 
-def convert(positive, negative, vin, generator=None, noise_lsb=0.0, temperature=300.0, repeats=True, offset=0.0):
+def convert(positive, negative, vin, generator=None, noise_lsb=0.0, temperature=300.0, repeats=True, offset=0.0,
+            refine=False):
     """DATA in quarter LSB for each differential input (volts), as the controller forms it.
 
     offset is the comparator's own offset in volts at the top plates (the preamp's inputs): the comparator
-    decides 1 once TOPN - TOPP exceeds it.
+    decides 1 once TOPN - TOPP exceeds it. refine selects the refinement mode, in which the P side's
+    termination moves after comparison 10 and the later comparisons split the code at its centre. Without
+    repeats that mode counts comparison 11 alone.
     """
     vin = np.asarray(vin, float)
     weights_p, weights_n = positive.bits, negative.bits
@@ -137,6 +151,16 @@ def convert(positive, negative, vin, generator=None, noise_lsb=0.0, temperature=
             sign = np.where(bit, 1.0, -1.0)
             # bit set: p bottom to vrefp, n bottom to vrefn; cleared: the reverse
             difference = difference - sign * step * (weights_p[index] + weights_n[index])
+    if refine:
+        # p termination only, to vrefp on a one (hit) and to vrefn on a zero (lot)
+        hit = (VREFP - VCM) * positive.termination_hit
+        lot = (VCM - VREFN) * positive.termination_lot
+        difference = difference - np.where(bit, hit, -lot)
+        if not repeats:
+            return np.maximum(STEPS_PER_LSB * code - 1 + 2 * decide(), 0)
+        ones = sum(decide().astype(int) for _ in range(REPEATS))
+        refinement = np.where(ones == 0, 0, np.where(ones == REPEATS, 2, 1))
+        return np.maximum(STEPS_PER_LSB * code - 1 + refinement, 0)
     ones = np.zeros(vin.shape, int)
     for _ in range(REPEATS):
         ones += decide()
@@ -184,7 +208,8 @@ def offset_draws(mean, sigma, count, seed=OFFSET_DRAW_SEED):
     return mean + sigma * (draw - draw.mean()) / draw.std(ddof=1)
 
 
-def lowest_sndr(array, noise_lsb, temperature, coefficient, farads_per_um2, repeats=True, draws=DRAWS, offsets=None):
+def lowest_sndr(array, noise_lsb, temperature, coefficient, farads_per_um2, repeats=True, draws=DRAWS, offsets=None,
+                refine=False):
     """Lowest SNDR over fixed-seed capacitor draws, each with its own noise and comparator offset."""
     offsets = np.zeros(draws) if offsets is None else np.asarray(offsets, float)
     if offsets.size < draws:
@@ -193,7 +218,7 @@ def lowest_sndr(array, noise_lsb, temperature, coefficient, farads_per_um2, repe
     found = []
     for seed in range(1, draws + 1):
         positive, negative, generator = column(array, seed, coefficient, farads_per_um2)
-        codes = convert(positive, negative, vin, generator, noise_lsb, temperature, repeats, offsets[seed - 1])
+        codes = convert(positive, negative, vin, generator, noise_lsb, temperature, repeats, offsets[seed - 1], refine)
         found.append(sndr_db(codes / STEPS_PER_LSB))
     return min(found)
 
@@ -354,6 +379,25 @@ def read_weights(log):
     return residues, weights, gain
 
 
+def read_termination(log):
+    """The P side's termination steps (differential volts, HIT then LOT) and their ratios to bit 0's residue.
+
+    HIT must raise the top difference and LOT lower it, and each printed ratio must be the one that its step
+    and residue0_v give, to the 1e-4 that six printed digits allow.
+    """
+    residue = figure(log, "residue0_v")
+    hit, lot = figure(log, "termination_hit_v"), figure(log, "termination_lot_v")
+    printed = np.array([figure(log, "termination_ratio_hit"), figure(log, "termination_ratio_lot")])
+    if residue <= 0 or hit <= 0 or lot >= 0:
+        raise ModelError(f"termination steps {hit:.6g} V and {lot:.6g} V against residue0_v {residue:.6g} V "
+                         "do not describe a HIT and a LOT move")
+    ratios = np.array([hit, -lot]) / residue
+    for name, ratio, value in zip(("termination_ratio_hit", "termination_ratio_lot"), ratios, printed):
+        if abs(value - ratio) > 1e-4 * ratio:
+            raise ModelError(f"{name} reads {value:.6g} but its step over residue0_v is {ratio:.6g}")
+    return np.array([hit, lot]), printed
+
+
 def weighed_gain(weights):
     """Top-plate volts per volt of input that the weights imply: every bit and the termination over the span.
 
@@ -365,15 +409,25 @@ def weighed_gain(weights):
     return array_lsb(weights) * 2 ** (BITS - 1) / (VREFP - VREFN)
 
 
-def simulated_side(weights, gain, array):
-    """The Side of differential weights (volts over the whole reference span, bit 0 first) and an attenuation."""
-    return Side(bits=np.asarray(weights, float)[::-1] / (VREFP - VREFN), gain=gain, array=array)
+def simulated_side(weights, gain, array, termination=None):
+    """The Side of differential weights (volts over the whole reference span, bit 0 first), an attenuation and
+    the termination's two steps (differential volts, HIT then LOT). Without the steps the termination weighs
+    as much as bit 0."""
+    bits = np.asarray(weights, float)[::-1] / (VREFP - VREFN)
+    if termination is None:
+        hit = lot = bits[-1]
+    else:
+        hit, lot = termination[0] / (VREFP - VCM), -termination[1] / (VCM - VREFN)
+    return Side(bits=bits, gain=gain, array=array, termination_hit=hit, termination_lot=lot)
+
+
+def weights_log(folder):
+    return deck.run("cdac_weights", deck.body(deck.ROOT / "benches" / "cdac_weights.sp"), folder)
 
 
 def cdac_weights(folder):
     """Residues, weights and attenuation of both cdac sides at this corner, from the cdac_weights deck."""
-    log = deck.run("cdac_weights", deck.body(deck.ROOT / "benches" / "cdac_weights.sp"), folder)
-    return read_weights(log)
+    return read_weights(weights_log(folder))
 
 
 def comparator_noise(folder):
@@ -405,16 +459,16 @@ def comparator_offset(folder, seed):
 
 
 def simulations(folder, seeds=OFFSET_SEEDS, workers=WORKERS):
-    """The cdac weights, the comparator noise and the comparator offsets (mV) of this corner.
+    """The cdac_weights log, the comparator noise and the comparator offsets (mV) of this corner.
 
     The runs are independent, so they go side by side, one ngspice thread each, which shortens the bench
     wherever cores are free.
     """
     with ThreadPoolExecutor(workers) as pool:
-        weights = pool.submit(cdac_weights, folder)
+        log = pool.submit(weights_log, folder)
         noise = pool.submit(comparator_noise, folder)
         offsets = [pool.submit(comparator_offset, folder, seed) for seed in seeds]
-        return weights.result(), noise.result(), np.array([offset.result() for offset in offsets])
+        return log.result(), noise.result(), np.array([offset.result() for offset in offsets])
 
 
 def main():
@@ -425,13 +479,18 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         farads_per_um2, shrink_um, coefficient = kit_capacitor(header, "model")
         array = read_array(netlist, farads_per_um2, shrink_um)
-        (residues, weights, gain), noise, offsets_mv = simulations(folder)
-        side = simulated_side(weights, weighed_gain(weights), array)
+        log, noise, offsets_mv = simulations(folder)
+        residues, weights, gain = read_weights(log)
+        termination, ratios = read_termination(log)
+        side = simulated_side(weights, weighed_gain(weights), array, termination)
         mean_mv, sigma_mv = offsets_mv.mean(), offsets_mv.std(ddof=1)
         offsets = offset_draws(mean_mv * 1e-3, sigma_mv * 1e-3, COLUMNS)
         averaged = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2, offsets=offsets)
         single = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2, repeats=False, offsets=offsets)
         offset_free = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2)
+        refined = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2, offsets=offsets, refine=True)
+        half_step = lowest_sndr(side, noise, temperature, coefficient, farads_per_um2, repeats=False, offsets=offsets,
+                                refine=True)
         offset_lsb, gain_pct = column_spread(side, coefficient, farads_per_um2, offsets)
     except (KeyError, ValueError, ModelError, deck.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -460,6 +519,11 @@ def main():
     print(f"column_offset_max_lsb = {largest(offset_lsb):.4g}")
     print(f"column_gain_sigma_pct = {gain_pct.std(ddof=1):.4g}")
     print(f"column_gain_max_pct = {largest(gain_pct):.4g}")
+
+    # refinement mode
+    print(f"termination_ratio = {ratios.mean():.4g}")
+    print(f"sndr_refine_db = {refined:.4g}")
+    print(f"refine_half_step_sndr_db = {half_step:.4g}")
     return 0
 
 

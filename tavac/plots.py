@@ -37,8 +37,10 @@ class ModelCorner:
         weights_log = folder / "cdac_weights.log"
         if not weights_log.is_file():
             raise PlotError(f"{weights_log} is missing")
-        _, weights, _ = model.read_weights(weights_log.read_text())
-        self.side = model.simulated_side(weights, model.weighed_gain(weights), array)
+        log = weights_log.read_text()
+        _, weights, _ = model.read_weights(log)
+        termination, _ = model.read_termination(log)
+        self.side = model.simulated_side(weights, model.weighed_gain(weights), array, termination)
         self.temperature = float(re.search(r"(?m)^\.temp\s+(\S+)", header)[1]) + 273.15
         offsets_mv = [model.offset_figure(path.read_text())
                       for path in sorted(folder.glob("comparator_offset_seed*.log"))]
@@ -50,11 +52,11 @@ class ModelCorner:
     def column(self, seed):
         return model.column(self.side, seed, self.coefficient, self.farads_per_um2)
 
-    def sine_codes(self, seed, noise_lsb=None, repeats=True):
+    def sine_codes(self, seed, noise_lsb=None, repeats=True, refine=False):
         positive, negative, generator = self.column(seed)
         noise = self.printed["noise_lsb"] if noise_lsb is None else noise_lsb
         return model.convert(positive, negative, model.sine_input(), generator, noise, self.temperature, repeats,
-                             self.offsets[seed - 1]) / STEPS_PER_LSB
+                             self.offsets[seed - 1], refine) / STEPS_PER_LSB
 
 
 def model_corners(run):
@@ -127,17 +129,25 @@ def inl_dnl(corner, path):
     return seed, float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
 
 
-def noise_sweep(corner, design, path):
-    """Lowest SNDR of the first draws against comparator noise, with and without the four repeats."""
+def sweep_rows(corner, noises=NOISE_SWEEP_LSB, draws=SWEEP_DRAWS):
+    """Lowest SNDR of the first draws at each comparator noise: four repeats, a single decision, and the
+    refinement mode."""
     rows = []
-    for noise in NOISE_SWEEP_LSB:
-        averaged = min(model.sndr_db(corner.sine_codes(seed, noise)) for seed in range(1, SWEEP_DRAWS + 1))
-        single = min(model.sndr_db(corner.sine_codes(seed, noise, repeats=False)) for seed in range(1, SWEEP_DRAWS + 1))
-        rows.append((noise, averaged, single))
-    noise, averaged, single = (np.array(column) for column in zip(*rows))
+    for noise in noises:
+        found = [min(model.sndr_db(corner.sine_codes(seed, noise, repeats, refine)) for seed in range(1, draws + 1))
+                 for repeats, refine in ((True, False), (False, False), (True, True))]
+        rows.append((noise, *found))
+    return rows
+
+
+def noise_sweep(corner, design, path):
+    """Lowest SNDR of the first draws against comparator noise, in both modes and with a single decision."""
+    rows = sweep_rows(corner)
+    noise, averaged, single, refined = (np.array(column) for column in zip(*rows))
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     axes.plot(noise, averaged, "o-", label="four repeats (DATA)")
     axes.plot(noise, single, "s--", label="single LSB decision")
+    axes.plot(noise, refined, "^-", label="refinement mode (REFINE high)")
     design_noise = design.printed["noise_lsb"]
     axes.axvline(design_noise, color="grey", lw=0.8)
     axes.text(design_noise, axes.get_ylim()[0] + 0.3, f" design, {design.name} {design_noise:.3f} LSB", fontsize=8)
@@ -209,8 +219,9 @@ def main(argv):
         print(f"spectrum: model at {worst.name}, draw {seed}, SNDR {sndr:.2f} dB")
         seed, dnl, inl = inl_dnl(worst, out / "inl_dnl.png")
         print(f"inl_dnl: model at {worst.name}, draw {seed}, DNL {dnl:.3f} LSB, INL {inl:.3f} LSB")
-        for noise, averaged, single in noise_sweep(worst, noisiest, out / "sndr_noise.png"):
-            print(f"sndr_noise: {noise:.3f} LSB, four repeats {averaged:.2f} dB, single {single:.2f} dB")
+        for noise, averaged, single, refined in noise_sweep(worst, noisiest, out / "sndr_noise.png"):
+            print(f"sndr_noise: {noise:.3f} LSB, four repeats {averaged:.2f} dB, single {single:.2f} dB, "
+                  f"refinement {refined:.2f} dB")
         offsets = offset_histogram(run, out / "offset_histogram.png")
         print(f"offset_histogram: {offsets.size} samples, sigma {offsets.std(ddof=1):.3f} mV")
         found = wakeup(run, "tt", out / "wakeup.png")

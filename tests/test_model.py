@@ -211,3 +211,157 @@ def test_offset_draws_have_exactly_the_measured_mean_and_sigma():
         offsets = model.offset_draws(-0.5e-3, 2.3e-3, count)
         assert offsets.mean() == pytest.approx(-0.5e-3, rel=1e-9)
         assert offsets.std(ddof=1) == pytest.approx(2.3e-3, rel=1e-9)
+
+
+NOMINAL_KELVIN = 273.15 + 85
+
+
+def ideal_side(termination_scale=(1.0, 1.0)):
+    """An ideal array as the weight deck would report it, with its termination steps scaled (HIT, LOT)."""
+    array = model.ideal_array()
+    weights = (model.VREFP - model.VREFN) * array.bits[::-1]
+    step = (model.VREFP - model.VCM) * array.termination_hit
+    termination = (termination_scale[0] * step, -termination_scale[1] * step)
+    return model.simulated_side(weights, array.gain, array, termination)
+
+
+def ramp_lsb(points_per_lsb=16):
+    """A fine ramp over the whole range, in LSB from its bottom, clear of every half-LSB boundary."""
+    return (np.arange(1024 * points_per_lsb) + 0.5) / points_per_lsb
+
+
+def refine_codes(positive, negative, above_bottom_lsb, **options):
+    return model.convert(positive, negative, (above_bottom_lsb - 512) * LSB, refine=True, **options)
+
+
+def test_refinement_mode_is_a_half_lsb_quantiser_on_the_transfer_line():
+    array = model.ideal_array()
+    inputs = ramp_lsb()
+    code = np.floor(inputs).astype(int)
+    upper = np.floor(2 * inputs).astype(int) % 2
+    expected = np.maximum(4 * code - 1 + 2 * upper, 0)
+    assert np.array_equal(refine_codes(array, array, inputs), expected)
+    assert np.array_equal(refine_codes(ideal_side(), ideal_side(), inputs), expected)
+    assert np.array_equal(refine_codes(array, array, inputs, repeats=False), expected)
+    assert list(refine_codes(array, array, np.array([0.2, 0.7, 513.2, 513.7, 1023.8]))) == [0, 1, 2051, 2053, 4093]
+
+
+def test_hit_and_lot_each_split_their_own_codes():
+    inputs = ramp_lsb()
+    odd = np.floor(inputs).astype(int) % 2 == 1
+    right = refine_codes(ideal_side(), ideal_side(), inputs)
+
+    # twice the step pushes every decision past the code's edge, so each code reads one end only
+    heavy_hit = ideal_side((2.0, 1.0))
+    codes = refine_codes(heavy_hit, heavy_hit, inputs)
+    assert np.array_equal(codes[~odd], right[~odd])
+    assert np.array_equal(codes[odd], 4 * np.floor(inputs[odd]).astype(int) - 1)
+    heavy_lot = ideal_side((1.0, 2.0))
+    codes = refine_codes(heavy_lot, heavy_lot, inputs)
+    assert np.array_equal(codes[odd], right[odd])
+    assert np.array_equal(codes[~odd], 4 * np.floor(inputs[~odd]).astype(int) + 1)
+
+
+def test_the_n_side_termination_never_moves():
+    inputs = ramp_lsb(4)
+    heavy = ideal_side((2.0, 2.0))
+    assert np.array_equal(refine_codes(ideal_side(), heavy, inputs), refine_codes(ideal_side(), ideal_side(), inputs))
+    assert not np.array_equal(refine_codes(heavy, ideal_side(), inputs), refine_codes(ideal_side(), ideal_side(), inputs))
+
+
+def test_a_termination_twice_its_weight_loses_the_half_lsb_split():
+    vin = model.sine_input()
+    right = model.sndr_db(model.convert(ideal_side(), ideal_side(), vin, refine=True) / 4)
+    heavy = ideal_side((2.0, 2.0))
+    doubled = model.sndr_db(model.convert(heavy, heavy, vin, refine=True) / 4)
+    # error power of 1/48 LSB2 at the right step, and 1/12 + 1/16 once each code reads one end only
+    assert right == pytest.approx(6.02 * 11 + 1.76 - 1, abs=0.3)
+    assert right - doubled == pytest.approx(10 * np.log10(7), abs=0.5)
+
+
+def test_the_half_step_counts_comparison_eleven_alone():
+    array = model.ideal_array()
+    centre = np.full(4000, 513.5)
+    options = dict(noise_lsb=0.1, temperature=300)
+    repeated = refine_codes(array, array, centre, generator=np.random.default_rng(5), **options)
+    assert set(np.unique(repeated)) == {2051, 2052, 2053}
+    single = refine_codes(array, array, centre, generator=np.random.default_rng(5), repeats=False, **options)
+    assert set(np.unique(single)) == {2051, 2053}
+    assert single.mean() == pytest.approx(2052, abs=0.1)
+
+
+def test_mismatch_scales_the_termination_as_it_scales_the_array():
+    array = model.ideal_array()
+    side = ideal_side((1.1, 0.9))
+    drawn = side.drawn(np.random.default_rng(4), 0.0047, 2e-15)
+    reference = array.drawn(np.random.default_rng(4), 0.0047, 2e-15)
+    assert drawn.termination_hit == pytest.approx(1.1 * reference.termination_hit, rel=1e-12)
+    assert drawn.termination_lot == pytest.approx(0.9 * reference.termination_lot, rel=1e-12)
+    assert drawn.termination_hit != pytest.approx(side.termination_hit, rel=1e-4)
+
+
+def test_refinement_mode_of_a_nominal_array():
+    array = model.ideal_array()
+    specification = model.lowest_sndr(array, 0.1, NOMINAL_KELVIN, 0.0047, 2e-15)
+    refined = model.lowest_sndr(array, 0.1, NOMINAL_KELVIN, 0.0047, 2e-15, refine=True)
+    assert specification == pytest.approx(60.6, abs=0.1)
+    assert refined == pytest.approx(64.4, abs=0.1)
+
+
+@pytest.mark.xfail(strict=True, reason="the model gives 63.42, 62.31 and 61.19 dB, within the 61.2 to 63.4 dB of the "
+                   "design review (refinement-mode plan, R2) but under the 63.7, 62.7 and 61.7 dB of the "
+                   "architecture's Modes section")
+def test_refinement_mode_falls_with_noise_as_planned():
+    array = model.ideal_array()
+    found = [model.lowest_sndr(array, noise, NOMINAL_KELVIN, 0.0047, 2e-15, refine=True) for noise in (0.15, 0.2, 0.25)]
+    assert found == pytest.approx([63.7, 62.7, 61.7], abs=0.1)
+
+
+def termination_log():
+    # the termination lines of this case were written by hand at an ideal ratio of 0.5 to bit 0's residue, until
+    # a log of the weight deck that prints them takes its place
+    return (CASES / "cdac_weights_termination.log").read_text()
+
+
+def test_termination_steps_of_a_log():
+    log = termination_log()
+    steps, ratios = model.read_termination(log)
+    assert steps == pytest.approx([0.89158e-3, -0.89158e-3])
+    assert ratios == pytest.approx([0.5, 0.5], abs=1e-5)
+    _, weights, gain = model.read_weights(log)
+    side = model.simulated_side(weights, gain, model.ideal_array(), steps)
+    assert side.termination_hit == pytest.approx(side.bits[-1], rel=1e-5)
+    assert side.termination_lot == pytest.approx(side.bits[-1], rel=1e-5)
+
+
+def termination_line(log, name):
+    return next(line for line in log.split("\n") if line.startswith(f"{name} "))
+
+
+@pytest.mark.parametrize("name", ["termination_hit_v", "termination_lot_v", "termination_ratio_hit",
+                                  "termination_ratio_lot", "residue0_v"])
+def test_a_log_without_a_termination_figure_is_refused(name):
+    log = termination_log()
+    with pytest.raises(ModelError, match=f"no {name}"):
+        model.read_termination(log.replace(termination_line(log, name), ""))
+
+
+def test_the_weight_log_without_termination_steps_is_refused():
+    with pytest.raises(ModelError, match="no termination_hit_v"):
+        model.read_termination((CASES / "cdac_weights.log").read_text())
+
+
+@pytest.mark.parametrize("name, garbled", [
+    ("termination_ratio_hit", "termination_ratio_hit = 0.55"),
+    ("termination_ratio_lot", "termination_ratio_lot = 0.25"),
+    ("termination_hit_v", "termination_hit_v = 0.00178316"),
+    ("termination_lot_v", "termination_lot_v = -0.00098"),
+    ("termination_lot_v", "termination_lot_v = 0.00089158"),
+    ("termination_hit_v", "termination_hit_v = -0.00089158"),
+    ("termination_hit_v", "termination_hit_v = nan"),
+    ("termination_ratio_lot", "termination_ratio_lot = 0.5 V/V"),
+])
+def test_a_termination_figure_that_disagrees_is_refused(name, garbled):
+    log = termination_log()
+    with pytest.raises(ModelError, match="termination"):
+        model.read_termination(log.replace(termination_line(log, name), garbled))

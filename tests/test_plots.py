@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tavac import plots
+from tavac import model, plots
 from tavac.measure import CODES
 
 
@@ -51,3 +51,27 @@ def test_figures_of_a_log(tmp_path):
     assert plots.figures(path) == {"noise_lsb": 0.09, "sndr_db": 60.2}
     with pytest.raises(plots.PlotError):
         plots.figures(tmp_path / "absent.log")
+
+
+def exact_corner():
+    """A corner of the ideal array with no capacitor mismatch, no kT/C and no comparator offset."""
+    corner = plots.ModelCorner.__new__(plots.ModelCorner)
+    corner.name = "exact"
+    corner.side = model.ideal_array()
+    corner.coefficient, corner.farads_per_um2, corner.temperature = 0.0, 2e-15, 1e-6
+    corner.offsets = np.zeros(model.COLUMNS)
+    corner.printed = {"noise_lsb": 0.1}
+    return corner
+
+
+def test_noise_sweep_of_an_exact_array_in_both_modes(tmp_path):
+    (noise, averaged, single, refined), = plots.sweep_rows(exact_corner(), [0.0], draws=2)
+    # ideal 10-bit and 11-bit quantisers of a -1 dBFS sine
+    assert averaged == pytest.approx(6.02 * 10 + 1.76 - 1, abs=0.2)
+    assert single == pytest.approx(6.02 * 10 + 1.76 - 1, abs=0.2)
+    assert refined == pytest.approx(6.02 * 11 + 1.76 - 1, abs=0.2)
+    plots.plt.switch_backend("Agg")
+    rows = plots.noise_sweep(exact_corner(), exact_corner(), tmp_path / "sndr_noise.png")
+    assert [row[0] for row in rows] == plots.NOISE_SWEEP_LSB
+    assert all(len(row) == 4 for row in rows)
+    assert (tmp_path / "sndr_noise.png").stat().st_size > 0

@@ -11,9 +11,12 @@ set_input_delay 5.0 -clock clk -clock_fall [get_ports comp]
 set_input_delay 0.0 -clock clk [get_ports pd]
 set_false_path -from [get_ports pd]
 
+# REFINE is read on the clock at the start of each conversion
+set_input_delay [expr 0.2 * $period] -clock clk [get_ports refine]
+
 set_output_delay [expr 0.2 * $period] -clock clk [all_outputs]
 set_load 0.010 [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {comp pd}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {comp pd refine}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

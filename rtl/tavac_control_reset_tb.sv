@@ -4,8 +4,10 @@ module tavac_control_reset_tb;
   logic clk = 1'b0;
   logic pd = 1'b1;
   logic comp = 1'b0;
+  logic refine = 1'b0;
   logic sample, sample_top, comp_clk, done;
   logic [8:0] hi, lo;
+  logic hit, lot;
   logic [11:0] data;
 
   tavac_control dut (.*);
@@ -15,9 +17,9 @@ module tavac_control_reset_tb;
   // unknown bits
   // outputs are read in both clock phases during the first microsecond of
   // power-down, and a bit counts once however often it is seen unknown.
-  logic [33:0] outputs, unknown = '0;
+  logic [35:0] outputs, unknown = '0;
 
-  assign outputs = {sample, sample_top, comp_clk, done, hi, lo, data};
+  assign outputs = {sample, sample_top, comp_clk, done, hi, lo, hit, lot, data};
 
   initial begin
     #60;

@@ -1,4 +1,4 @@
-charge drawn from VCM and the references over one conversion
+charge drawn from VCM and the references over one conversion in each mode
 .include ../cells/sampler.spice
 .include ../cells/cdac.spice
 .include ../cells/preamp.spice
@@ -42,12 +42,17 @@ xdrive_lo1 lo1_src lo1 vdda drive_buf2
 vhi0 hi0_src 0 pulse(0 {vdd} 750n 0.5n 0.5n 249.5n 1000n)
 xdrive_hi0 hi0_src hi0 vdda drive_buf2
 
+* refinement mode in the third frame only
+* HIT at comparison 10, 50 ns after bit 0, until the bits clear
+vhit hit_src 0 pulse(0 {vdd} 2800n 0.5n 0.5n 99.5n 1000n 1)
+xdrive_hit hit_src hit vdda drive_buf2
+
 * both cdac sides
 * the n side takes the HI bus on its LO port, as at the top level
 xsampp vinp sample bootp vdda 0 sampler
 xsampn vinn sample bootn vdda 0 sampler
 xdacp topp vinp bootp sample sample_top hi8 park hi6 park hi4 park hi2 park hi0
-+ park lo7 park lo5 park lo3 park lo1 park park park vrefp vrefn vcm vdda 0 cdac
++ park lo7 park lo5 park lo3 park lo1 park hit park vrefp vrefn vcm vdda 0 cdac
 xdacn topn vinn bootn sample sample_top park lo7 park lo5 park lo3 park lo1 park
 + hi8 park hi6 park hi4 park hi2 park hi0 park park vrefp vrefn vcm vdda 0 cdac
 
@@ -73,8 +78,9 @@ cw_lo3 lo3 0 20f
 cw_hi2 hi2 0 20f
 cw_lo1 lo1 0 20f
 cw_hi0 hi0 0 20f
+cw_hit hit 0 20f
 
-.tran 0.05n 2100n
+.tran 0.05n 3100n
 .save i(vrefp) i(vrefn) i(vvcm)
 
 .control
@@ -93,6 +99,13 @@ let vrefn_charge_pc = -vrefn_integral * 1e12
 echo "vcm_charge_pc = $&vcm_charge_pc"
 echo "vrefp_charge_pc = $&vrefp_charge_pc"
 echo "vrefn_charge_pc = $&vrefn_charge_pc"
+
+* the same conversion with the termination moved to VREFP
+meas tran refine_integral integ i(vrefp) from=2100n to=3100n
+let vrefp_charge_refine_pc = -refine_integral * 1e12
+let termination_charge_fc = (refine_integral - vrefp_integral) * -1e15
+echo "vrefp_charge_refine_pc = $&vrefp_charge_refine_pc"
+echo "termination_charge_fc = $&termination_charge_fc"
 rusage time
 quit
 .endc

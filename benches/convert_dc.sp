@@ -8,6 +8,9 @@ TAVAC whole circuit with eight DC levels over 90% of full scale, one a conversio
 .include ../cells/bias.spice
 .include whole_circuit.inc
 
+* specification's mode
+vrefine refine_src 0 0
+
 * quiet supply return
 vrail rail 0 0
 

@@ -8,6 +8,9 @@ TAVAC whole circuit at the largest differential levels that the input pins allow
 .include ../cells/bias.spice
 .include whole_circuit.inc
 
+* specification's mode
+vrefine refine_src 0 0
+
 * quiet supply return
 vrail rail 0 0
 

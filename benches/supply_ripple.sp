@@ -8,6 +8,9 @@ TAVAC whole circuit with 50 mVpp square supply ripple at mid-scale
 .include ../cells/bias.spice
 .include whole_circuit.inc
 
+* specification's mode
+vrefine refine_src 0 0
+
 * ripple from the second conversion on
 vripple rail 0 pulse(0 -50m {t_ripple} 2n 2n {0.5/4.1meg - 2n} {1/4.1meg})
 

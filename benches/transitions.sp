@@ -8,6 +8,9 @@ TAVAC whole circuit half an LSB either side of the major transitions
 .include ../cells/bias.spice
 .include whole_circuit.inc
 
+* specification's mode
+vrefine refine_src 0 0
+
 * quiet supply return
 vrail rail 0 0
 

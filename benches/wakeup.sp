@@ -8,6 +8,9 @@ TAVAC whole circuit power-down current and wake-up
 .include ../cells/bias.spice
 .include whole_circuit.inc
 
+* specification's mode
+vrefine refine_src 0 0
+
 * quiet supply return
 vrail rail 0 0
 

@@ -19,7 +19,11 @@ rclk clk_src clk 50
 vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 0.5n} 0)
 rpd pd_src pd 50
 
-xdut vinp vinn vrefp vrefn vcm clk pd data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done vdda vddd 0 tavac
+* mode
+* the deck drives refine_src, low for the specification's mode
+rrefine refine_src refine 50
+
+xdut vinp vinn vrefp vrefn vcm clk pd refine data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done vdda vddd 0 tavac
 
 * input source impedance
 * the deck drives inp_src and inn_src

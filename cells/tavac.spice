@@ -1,4 +1,4 @@
-.subckt tavac VINP VINN VREFP VREFN VCM CLK PD DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DONE VDDA VDDD VSS
+.subckt tavac VINP VINN VREFP VREFN VCM CLK PD REFINE DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DONE VDDA VDDD VSS
 
 * controller, run by icarus inside ngspice
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tavac_control.vvp"]
@@ -7,10 +7,11 @@
 xin_clk CLK VSS VSS VDDD VDDD clk_in sky130_fd_sc_hd__buf_2
 xin_pd PD VSS VSS VDDD VDDD pd_in sky130_fd_sc_hd__buf_2
 xin_comp COMP VSS VSS VDDD VDDD comp_in sky130_fd_sc_hd__buf_2
-ain [clk_in pd_in comp_in] [d_clk d_pd d_comp] to_logic
-actl [d_clk d_pd d_comp] [d_sample d_sample_top d_comp_clk d_done d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_data11 d_data10 d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0] control
-aout [d_sample d_sample_top d_comp_clk d_done d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_data11 d_data10 d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0]
-+ [l_sample l_sample_top l_comp_clk DONE l_hi8 l_hi7 l_hi6 l_hi5 l_hi4 l_hi3 l_hi2 l_hi1 l_hi0 l_lo8 l_lo7 l_lo6 l_lo5 l_lo4 l_lo3 l_lo2 l_lo1 l_lo0 DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0] to_circuit
+xin_refine REFINE VSS VSS VDDD VDDD refine_in sky130_fd_sc_hd__buf_2
+ain [clk_in pd_in comp_in refine_in] [d_clk d_pd d_comp d_refine] to_logic
+actl [d_clk d_pd d_comp d_refine] [d_sample d_sample_top d_comp_clk d_done d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_hit d_lot d_data11 d_data10 d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0] control
+aout [d_sample d_sample_top d_comp_clk d_done d_hi8 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo8 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0 d_hit d_lot d_data11 d_data10 d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0]
++ [l_sample l_sample_top l_comp_clk DONE l_hi8 l_hi7 l_hi6 l_hi5 l_hi4 l_hi3 l_hi2 l_hi1 l_hi0 l_lo8 l_lo7 l_lo6 l_lo5 l_lo4 l_lo3 l_lo2 l_lo1 l_lo0 l_hit l_lot DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0] to_circuit
 
 * kit buffers from the controller to the circuit
 * data and done leave through the bridges, which model the controller's own output drivers
@@ -35,13 +36,16 @@ xout_lo3 l_lo3 VSS VSS VDDD VDDD LO3 sky130_fd_sc_hd__buf_2
 xout_lo2 l_lo2 VSS VSS VDDD VDDD LO2 sky130_fd_sc_hd__buf_2
 xout_lo1 l_lo1 VSS VSS VDDD VDDD LO1 sky130_fd_sc_hd__buf_2
 xout_lo0 l_lo0 VSS VSS VDDD VDDD LO0 sky130_fd_sc_hd__buf_2
+xout_hit l_hit VSS VSS VDDD VDDD HIT sky130_fd_sc_hd__buf_2
+xout_lot l_lot VSS VSS VDDD VDDD LOT sky130_fd_sc_hd__buf_2
 
 * samplers and capacitor arrays
 xsampler_p VINP SAMPLE BOOTP VDDA VSS sampler
 xsampler_n VINN SAMPLE BOOTN VDDA VSS sampler
-xcdac_p TOPP VINP BOOTP SAMPLE SAMPLE_TOP HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 VREFP VREFN VCM VDDA VSS cdac
-* the n side swaps the buses, so that one decode serves both sides
-xcdac_n TOPN VINN BOOTN SAMPLE SAMPLE_TOP LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 VREFP VREFN VCM VDDA VSS cdac
+xcdac_p TOPP VINP BOOTP SAMPLE SAMPLE_TOP HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 HIT LOT VREFP VREFN VCM VDDA VSS cdac
+* the n side swaps the buses, so that one decode serves both sides. its termination stays at VCM, because
+* on the swapped buses it would step against the p side's and make the half-LSB step a whole LSB.
+xcdac_n TOPN VINN BOOTN SAMPLE SAMPLE_TOP LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 VSS VSS VREFP VREFN VCM VDDA VSS cdac
 
 * comparator and bias
 * inputs crossed because the top plates move opposite to the input
@@ -82,4 +86,6 @@ cw_lo3 LO3 VSS 20f
 cw_lo2 LO2 VSS 20f
 cw_lo1 LO1 VSS 20f
 cw_lo0 LO0 VSS 20f
+cw_hit HIT VSS 20f
+cw_lot LOT VSS 20f
 .ends tavac

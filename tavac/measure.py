@@ -105,6 +105,15 @@ def ideal_code(volts):
     return STEPS_PER_LSB * (volts / LSB + CODES / 2) - STEPS_PER_LSB / 2
 
 
+def refined_code(volts):
+    """Data, in quarter LSB, of a noiseless converter in the refinement mode: 4c - 1 below the centre of code c,
+    4c + 1 above it, and never under 0."""
+    position = np.asarray(volts, float) / LSB + CODES / 2
+    code = np.floor(position)
+    upper = position - code >= 0.5
+    return np.maximum(STEPS_PER_LSB * code - 1 + 2 * upper, 0).astype(int)
+
+
 def line_error_lsb(volts, codes):
     """Largest distance of a code from the straight line through the codes of the lowest and highest input."""
     volts, codes = np.asarray(volts, float), np.asarray(codes, float)
@@ -162,6 +171,11 @@ def figures(bench, trace, vdd):
                 "conversions": len(codes), "input_cm_v": float(np.mean(sampled_common_mode(trace, vdd, times))),
                 "pin_low_v": float(np.min(pins)), "pin_high_v": float(np.max(pins)),
                 "level_low_lsb": float(np.min(volts)) / LSB, "level_high_lsb": float(np.max(volts)) / LSB}
+    if bench == "refine_dc":
+        if len(codes) != 4:
+            raise MeasureError(f"{len(codes)} conversions, not 4")
+        return {"refine_error_lsb": float(np.max(np.abs(codes - ideal_code(volts)))) / STEPS_PER_LSB,
+                "refine_misses": int(np.sum(codes != refined_code(volts))), "conversions": len(codes)}
     if bench == "supply_ripple":
         if len(codes) < 9:
             raise MeasureError(f"{len(codes)} conversions, where one quiet and eight under ripple are needed")

@@ -281,3 +281,35 @@ def test_input_range_fails_without_a_pin():
         measure.figures("input_range", trace, VDD)
     with pytest.raises(MeasureError, match="no conversion"):
         measure.figures("input_range", synthetic_trace([], []), VDD)
+
+
+def test_refined_codes_split_each_code_at_its_centre():
+    volts = np.array([5.25, -5.25, 5.75, -5.75, -511.75, 511.75]) * LSB
+    # codes 517 and 506 either side of their centres, the bottom code held at 0, the top code 4092 + 1
+    assert list(measure.refined_code(volts)) == [2067, 2025, 2069, 2023, 0, 4093]
+    assert list(measure.refined_code(volts[:4])) == list(np.round(measure.ideal_code(volts[:4])).astype(int))
+
+
+def test_refine_figures_in_either_order():
+    volts = np.array([5.25, -5.25, 5.75, -5.75]) * LSB
+    good = measure.refined_code(volts)
+    found = measure.figures("refine_dc", synthetic_trace(volts, good), VDD)
+    assert found["refine_error_lsb"] == pytest.approx(0, abs=0.01)
+    assert found["refine_misses"] == 0
+    # one code off at a time: the centre (one step), half an LSB, two LSB and one LSB
+    for index, shift, error, misses in [(0, 1, 0.25, 1), (3, -2, 0.5, 1), (1, 8, 2.0, 1), (2, -4, 1.0, 1)]:
+        codes = good.copy()
+        codes[index] += shift
+        found = measure.figures("refine_dc", synthetic_trace(volts, codes), VDD)
+        assert found["refine_error_lsb"] == pytest.approx(error, abs=0.01)
+        assert found["refine_misses"] == misses
+    reversed_order = measure.figures("refine_dc", synthetic_trace(volts[::-1], good[::-1] + [0, 0, 2, 0]), VDD)
+    assert reversed_order["refine_error_lsb"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_refine_needs_four_conversions():
+    volts = np.array([5.25, -5.25, 5.75]) * LSB
+    with pytest.raises(MeasureError, match="3 conversions"):
+        measure.figures("refine_dc", synthetic_trace(volts, measure.refined_code(volts)), VDD)
+    with pytest.raises(MeasureError, match="no conversion"):
+        measure.figures("refine_dc", synthetic_trace([], []), VDD)

@@ -91,10 +91,11 @@ xc2 LSBTOP BP2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=4 mult=4
 xc1 LSBTOP BP1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=2 mult=2
 xc0 LSBTOP BP0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
 xct LSBTOP BPT sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
-* 3.10x3.10 um, 21.3 fF, about (16u + LSB-node load)/15, so that the LSB segment weighs 1u with the junctions,
-* wiring and coupling that load the LSB-segment node; trimmed on the extracted array, where the mirrored major
-* carries of bits 4 to 8 read 0.88 to 1.03 LSB at tt (3.06 um reads 1.20 to 1.35)
-xbridge TOP LSBTOP sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10 m=1 mult=1
+* 3.145x3.14 um, 21.8 fF at tt. with the 1.5 fF of fixed TOP to LSBTOP coupling in the drawn array it makes the
+* LSB segment weigh 1u against the junctions and wiring that load the LSB-segment node. trimmed with cdac_weights
+* on the extracted array at tt, ss_cold, ss_hot and ff_hot, where the mean mirrored major carry of bits 4 to 8
+* reads 0.994 to 1.000 LSB (3.14x3.14 um reads 1.013 to 1.020)
+xbridge TOP LSBTOP sky130_fd_pr__cap_mim_m3_1 w=3.145 l=3.14 m=1 mult=1
 
 * bit switches
 * decode widths scale with the switches that they drive, down to 0.42 um

@@ -8,23 +8,19 @@ from comparator import box, snap
 
 # sizes in um
 FLOOR = {
-    # the array's bit-8 pin this far left of the TOP reset switch, which puts its LSBTOP pin near the
-    # LSBTOP reset switch, so that no bottom-plate track crosses TOP or LSBTOP
+    # least room between a bottom-plate pin or rise and the column of either reset switch
     "clearance": 2.7,
     # tracks 1.4 um apart, for little coupling between bottom plates, and room for ten of them
     "channel": 18.0,
     "wire": 0.4,
     "track_pitch": 1.4,
-    # metal3 at least 1.34 um below the lowest capm, which sits 0.45 um above the array's edge
-    "shield": (-2.4, -0.9),
-    "top_run": -1.65,
     "first_track": -3.2,
-    # a clear column for the VSS strap down to the switch row's bus
-    "vss_x": 0.9,
+    # metal3 at least 1.34 um below the lowest capm, which sits 0.45 um above the array's edge
+    "vss_tie": -1.5,
 }
 BOTTOM_PLATES = ["BP8", "BP7", "BP6", "BP5", "BP4", "BP3", "BP2", "BP1", "BP0", "BPT"]
 PORTS = ["VIN", "BOOT", "SAMPLE", "SAMPLE_TOP", "VREFP", "VREFN", "VCM", "VDDA", "VSS"]
-PORTS += [f"{name}{bit}" for name in ("HI", "LO") for bit in range(8, -1, -1)]
+PORTS += [f"{name}{bit}" for name in ("HI", "LO") for bit in [*range(8, -1, -1), "T"]]
 INNER = BOTTOM_PLATES + ["LSBTOP", "SAMPLE_LATE"]
 
 
@@ -77,10 +73,21 @@ def track_order(array_x, switch_x):
 
 def draw_cdac():
     switches, switch_pins = draw_switches()
-    array, array_pins = draw_array()
     row_top = switches.bounding_box()[1][1]
-    left = centre(switch_pins["TOP"])[1] - centre(array_pins["BP8"])[1] - FLOOR["clearance"]
-    origin = (snap(left), snap(row_top + FLOOR["channel"]))
+
+    # both trunks straight above their reset switches, with the pins and rises of the top segment between them
+    # and those of the LSB segment right of LSBTOP, so that no bottom-plate track crosses TOP or LSBTOP
+    switch_top, switch_lsb = centre(switch_pins["TOP"])[1], centre(switch_pins["LSBTOP"])[1]
+    array, array_pins = draw_array(switch_lsb - switch_top)
+    left = snap(switch_top - centre(array_pins["TOP"])[1])
+    for bit in range(4, 9):
+        for x in (centre(array_pins[f"BP{bit}"])[1] + left, centre(switch_pins[f"BP{bit}"])[1]):
+            assert switch_top + FLOOR["clearance"] <= x <= switch_lsb - FLOOR["clearance"]
+    for net in ["BP3", "BP2", "BP1", "BP0", "BPT"]:
+        for x in (centre(array_pins[net])[1] + left, centre(switch_pins[net])[1]):
+            assert x >= switch_lsb + FLOOR["clearance"]
+    assert abs(centre(array_pins["LSBTOP"])[1] + left - switch_lsb) < 0.01
+    origin = (left, snap(row_top + FLOOR["channel"]))
     base = origin[1]
 
     cell = gdstk.Cell("cdac")
@@ -105,31 +112,22 @@ def draw_cdac():
         for x in (drops[net], rises[net]):
             stack(cell, ("met2", "met3"), x, y)
 
-    # VSS shield under the TOP run, tied to the array's dummies and down to the switch row's VSS bus
-    top_x, switch_top = array_x("TOP"), centre(switch_pins["TOP"])[1]
-    low, high = (snap(base + edge) for edge in FLOOR["shield"])
-    box(cell, "met3", FLOOR["vss_x"] - 0.4, low, switch_top + 1.0, high)
+    # dummies to the switch row's VSS bus, down between TOP and the nearest bottom-plate rise
     _, vss_x0, _, vss_x1, _ = array_pins["VSS"][0]
-    box(cell, "met3", origin[0] + vss_x0, high - 0.1, origin[0] + vss_x1, base + 0.2)
     _, _, bus_y0, _, bus_y1 = switch_pins["VSS"][0]
     strap = snap((bus_y0 + bus_y1) / 2)
-    stack(cell, ("met3", "met4"), FLOOR["vss_x"], snap((low + high) / 2))
-    stack(cell, ("met3", "met4"), FLOOR["vss_x"], strap)
-    vertical(cell, "met4", FLOOR["vss_x"], strap, (low + high) / 2)
+    vss_x = snap((switch_top + min(centre(switch_pins[f"BP{bit}"])[1] for bit in range(4, 9))) / 2)
+    tie = snap(base + FLOOR["vss_tie"])
+    box(cell, "met3", origin[0] + vss_x0, tie - 0.2, origin[0] + vss_x1, base + 0.2)
+    box(cell, "met3", min(vss_x, origin[0] + vss_x0) - 0.25, tie - 0.25, origin[0] + vss_x1, tie + 0.25)
+    stack(cell, ("met3", "met4"), vss_x, tie)
+    stack(cell, ("met3", "met4"), vss_x, strap)
+    vertical(cell, "met4", vss_x, strap, tie)
 
-    # TOP from the array's trunk along the shield to its reset switch
-    run = snap(base + FLOOR["top_run"])
-    vertical(cell, "met4", top_x, base, run)
-    box(cell, "met4", top_x - 0.2, run - 0.2, switch_top + 0.2, run + 0.2)
-    vertical(cell, "met4", switch_top, run, row_top - 0.5)
-    stack(cell, ("met2", "met4"), switch_top, snap(row_top - 0.5))
-
-    # LSBTOP straight down to its reset switch, clear of every track
-    lsb_x, switch_lsb = array_x("LSBTOP"), centre(switch_pins["LSBTOP"])[1]
-    vertical(cell, "met4", lsb_x, base, run)
-    box(cell, "met4", min(lsb_x, switch_lsb) - 0.2, run - 0.2, max(lsb_x, switch_lsb) + 0.2, run + 0.2)
-    vertical(cell, "met4", switch_lsb, run, row_top - 0.5)
-    stack(cell, ("met2", "met4"), switch_lsb, snap(row_top - 0.5))
+    # both top plates straight down to their reset switches
+    for x in (switch_top, switch_lsb):
+        vertical(cell, "met4", x, base, row_top - 0.5)
+        stack(cell, ("met2", "met4"), x, snap(row_top - 0.5))
 
     # ports and probed nets
     _, x0, y0, x1, y1 = array_pins["TOP"][0]

@@ -5,7 +5,8 @@ from comparator import LAYER, box, cut, snap
 # sizes in um
 ARRAY = {
     "unit": 3.0,
-    "bridge": 3.10,
+    # width along the row strap, and length
+    "bridge": (3.145, 3.14),
     "units": {"BP8": 16, "BP7": 8, "BP6": 4, "BP5": 2, "BP4": 1, "BP3": 8, "BP2": 4, "BP1": 2, "BP0": 1, "BPT": 1},
     "pitch_x": 5.5,
     "pitch_y": 4.9,
@@ -21,26 +22,32 @@ ARRAY = {
     "track": 0.3,
     "track_pitch": 1.2,
     "bus": 0.3,
-    "bus_pitch": 0.9,
+    # five buses a segment under the bottom dummies' metal3, which keeps them out of the TOP straps' fringe
+    "bus_pitch": 0.6,
     "trunk": 0.4,
-    # the TOP trunk runs outside the ring, left of the first dummy column
-    "margin": 0.7,
+    # least room between the TOP trunk and the ring
+    "margin": 2.0,
+    # LSBTOP trunk centre right of the separating dummies' capm
+    "lsb_trunk": 0.9,
+    # length and spacing of the LSBTOP finger under the TOP run along the top edge
+    "coupler": 6.0,
+    "coupler_space": 0.3,
 }
 
 # top row first; a digit is a bit, B the bridge, T the termination
-# whole columns of one bit, so that no track runs under another bit's plate (reference charge);
-# bits 6 to 4 share the middle columns with the bridge, for short buses
-MSB_FLOOR = ["8 8 7 6 B 7 8 8",
+# whole columns of one bit but for the middle pair. bit 4 and the bridge take opposite corners, the bridge
+# beside the LSBTOP trunk for a short link.
+MSB_FLOOR = ["8 8 7 6 8 7 8 B",
              "8 8 7 6 5 7 8 8",
              "8 8 7 5 6 7 8 8",
-             "8 8 7 4 6 7 8 8"]
+             "4 8 7 8 6 7 8 8"]
 LSB_FLOOR = ["3 2 T 3",
              "3 2 1 3",
              "3 1 2 3",
              "3 0 2 3"]
 
 # bottom-plate pins in columns of the grid, between the tracks of two columns or under a dummy column
-PINS = {"BP4": 3.5, "BP5": 4.5, "BP6": 5.5, "BP7": 6.5, "BP8": 8.5,
+PINS = {"BP4": 3.5, "BP5": 4.5, "BP6": 5.5, "BP7": 6.5, "BP8": 7.5,
         "BPT": 10.5, "BP0": 11.5, "BP1": 12.5, "BP2": 13.5, "BP3": 14}
 
 CAPM_SPACE = 1.34  # unrelated metal3 to capm, Magic's capm.11
@@ -81,8 +88,8 @@ def floorplan():
     return sites, rows, first_lsb
 
 
-def side_of(kind):
-    return ARRAY["bridge"] if kind == "bridge" else ARRAY["unit"]
+def sides_of(kind):
+    return ARRAY["bridge"] if kind == "bridge" else (ARRAY["unit"], ARRAY["unit"])
 
 
 # via2 and via3 are 0.2 um squares, larger than the cuts that cut() draws
@@ -97,21 +104,22 @@ def port(cell, pins, net, layer, x0, y0, x1, y1):
     pins.setdefault(net, []).append((layer, snap(x0), snap(y0), snap(x1), snap(y1)))
 
 
-def draw_array():
+def draw_array(span):
     sites, rows, first_lsb = floorplan()
     unit, surround, tab, gap = ARRAY["unit"], ARRAY["surround"], ARRAY["tab"], ARRAY["gap"]
     pitch_x, pitch_y = ARRAY["pitch_x"], ARRAY["pitch_y"]
-    largest = max(unit, ARRAY["bridge"])
+    largest = max(unit, *ARRAY["bridge"])
     plate = pitch_x - gap
     assert (plate - largest) / 2 + gap >= CAPM_SPACE
     assert pitch_x - plate / 2 - unit / 2 >= CAPM_SPACE
     assert pitch_y - (unit + largest) / 2 - tab >= CAPM_SPACE
 
-    def centre(row, column):
-        return (snap(ARRAY["margin"] + surround + unit / 2 + column * pitch_x), snap(tab + unit / 2 + row * pitch_y))
+    # the TOP trunk at the left edge, and the ring where the LSBTOP trunk lands span um right of it
+    margin = snap(ARRAY["trunk"] / 2 + span - (surround + unit + (first_lsb - 1) * pitch_x + ARRAY["lsb_trunk"]))
+    assert margin >= ARRAY["margin"], "the reset switches are too close for the array"
 
-    def lane(row):
-        return snap((centre(row, 0)[1] - unit / 2 - tab + centre(row - 1, 0)[1] + unit / 2 + surround) / 2)
+    def centre(row, column):
+        return (snap(margin + surround + unit / 2 + column * pitch_x), snap(tab + unit / 2 + row * pitch_y))
 
     cell = gdstk.Cell("cdac_array")
     pins = {}
@@ -122,8 +130,11 @@ def draw_array():
     # plates and straps
     for (row, column), (kind, top, bottom) in sites.items():
         x, y = centre(row, column)
-        half = side_of(kind) / 2
-        box(cell, "capm", x - half, y - half, x + half, y + half)
+        # an odd side in 5 nm steps is placed 2.5 nm off centre, so that both of its edges stay on the grid
+        width, length = sides_of(kind)
+        half = length / 2
+        left = x - snap(width / 2)
+        box(cell, "capm", left, y - half, left + width, y + half)
         if kind == "dummy":
             # top plate tie
             box(cell, "met3", x - half - surround, y - half - tab, x + half + surround, y + half + surround)
@@ -133,23 +144,21 @@ def draw_array():
             box(cell, "met4", corner - 0.165, y - half - CAPM_VIA - VIA - 0.065,
                 corner + 0.165, y - half + CAPM_VIA + VIA + 0.065)
             continue
-        strap = snap(ARRAY["strap"] * half * 2)
+        strap = snap(ARRAY["strap"] * length)
         box(cell, "met3", x - plate / 2, y - half - tab, x + plate / 2, y + half + surround)
         box(cell, "met4", x - plate / 2, y - strap / 2, x + plate / 2, y + strap / 2)
-        count = int((half * 2 - 2 * CAPM_VIA - VIA) / 0.5 + 1e-6) + 1
+        count = int((width - 2 * CAPM_VIA - VIA) / 0.5 + 1e-6) + 1
         for index in range(count):
             via(cell, "via3", x + (index - (count - 1) / 2) * 0.5, y)
         rows_of.setdefault((top, row), []).append(x)
 
-    # dummy plates joined on metal3, except under the LSBTOP trunk and the bridge's link
-    bridge = next(place for place, site in sites.items() if site[0] == "bridge")
-    skipped = {((0, first_lsb - 1), (0, first_lsb)), ((bridge[0], first_lsb - 1), (bridge[0] + 1, first_lsb - 1))}
+    # dummy plates joined on metal3
     for (row, column), site in sites.items():
         if site[0] != "dummy":
             continue
         x, y = centre(row, column)
         for other in ((row, column + 1), (row + 1, column)):
-            if sites.get(other, ("",))[0] != "dummy" or ((row, column), other) in skipped:
+            if sites.get(other, ("",))[0] != "dummy":
                 continue
             if other[0] == row:
                 box(cell, "met3", x + unit / 2 + surround, y - unit / 2 - tab, x + pitch_x - unit / 2 - surround,
@@ -158,36 +167,43 @@ def draw_array():
                 box(cell, "met3", x - unit / 2 - surround, y + unit / 2 + surround, x + unit / 2 + surround,
                     y + pitch_y - unit / 2 - tab)
 
-    # rows, the TOP ones across the first dummy column to a trunk outside the ring
+    # trunks, TOP outside the ring and LSBTOP between the capm of the separating dummies and the LSB plates
+    bridge = next(place for place, site in sites.items() if site[0] == "bridge")
+    bridge_x, bridge_y = centre(*bridge)
+    bridge_w, bridge_l = ARRAY["bridge"]
+    link_y = snap(bridge_y + pitch_y / 2 - 0.15)
+    top_trunk = trunk / 2
+    lsb_trunk = snap(centre(0, first_lsb - 1)[0] + unit / 2 + ARRAY["lsb_trunk"])
+    # clear of the top dummies' capm
+    finger_y = snap(centre(rows + 1, 0)[1] + unit / 2 + 0.5)
+    coupler_y = snap(finger_y + trunk + ARRAY["coupler_space"])
+    box(cell, "met4", 0, 0, trunk, coupler_y + trunk / 2)
+    port(cell, pins, "TOP", "met4", 0, 0, trunk, 1)
+    box(cell, "met4", lsb_trunk - trunk / 2, 0, lsb_trunk + trunk / 2, finger_y + trunk / 2)
+    port(cell, pins, "LSBTOP", "met4", lsb_trunk - trunk / 2, 0, lsb_trunk + trunk / 2, 1)
+
+    # TOP along the top edge beside an LSBTOP finger. the wiring and junction load of LSBTOP does not follow
+    # the MIM over the corners, and the fixed coupling of the finger balances it, so that the LSB segment keeps
+    # its weight at every corner. its length was set on the extracted array at the four corners.
+    box(cell, "met4", 0, coupler_y - trunk / 2, lsb_trunk + trunk / 2, coupler_y + trunk / 2)
+    box(cell, "met4", lsb_trunk - ARRAY["coupler"], finger_y - trunk / 2, lsb_trunk + trunk / 2, finger_y + trunk / 2)
+
+    # rows from their trunk to a stub that ends at the capm of the dummy beyond the last unit, so that the
+    # plates at the ends of a row see the same strap over their outer gap as those inside it
     for (net, row), xs in rows_of.items():
         y = centre(row, 0)[1]
-        xs = sorted(xs)
-        for left, right in zip(xs, xs[1:]):
-            box(cell, "met4", left + plate / 2, y - strap_unit / 2, right - plate / 2, y + strap_unit / 2)
-        if net == "TOP":
-            box(cell, "met4", trunk / 2, y - strap_unit / 2, xs[0] - plate / 2, y + strap_unit / 2)
-    box(cell, "met4", 0, 0, trunk, centre(rows, 0)[1] + strap_unit / 2)
-    port(cell, pins, "TOP", "met4", 0, 0, trunk, 1)
+        start = top_trunk if net == "TOP" else lsb_trunk
+        box(cell, "met4", start, y - strap_unit / 2, max(xs) + pitch_x - unit / 2, y + strap_unit / 2)
 
-    # LSBTOP trunk over the outer edge of the first LSB column, clear of its tracks, up to the lane above the
-    # bridge's row
-    middle = lane(bridge[0] + 1)
-    # kept 0.3 um clear of the bottom dummy's met4 tie
-    x0 = centre(0, first_lsb)[0]
-    x = snap(min(x0 - plate / 2 + 0.1, x0 - unit / 2 + CAPM_VIA + VIA / 2 - 0.165 - 0.3 - trunk))
-    box(cell, "met4", x, 0, x + trunk, middle + trunk / 2)
-    port(cell, pins, "LSBTOP", "met4", x, 0, x + trunk, 1)
-
-    # the bridge's bottom plate to that trunk, through the lane above it, where no bottom plate is joined,
-    # and across the separating dummy
-    link = snap(centre(*bridge)[0] + max(plate / 2 - 0.3, ARRAY["bridge"] / 2 + CAPM_VIA + VIA / 2))
-    y = snap(centre(*bridge)[1] + ARRAY["bridge"] / 2 - 0.2)
+    # the bridge's bottom plate up into the lane above it and along that lane to the LSBTOP trunk
+    link = snap(bridge_x + max(plate / 2 - 0.3, bridge_w / 2 + CAPM_VIA + VIA / 2))
+    y = snap(bridge_y + bridge_l / 2 - 0.2)
     via(cell, "via3", link, y)
-    box(cell, "met4", link - 0.2, y - 0.165, link + 0.2, middle + trunk / 2)
-    box(cell, "met4", link - 0.2, middle - trunk / 2, x + trunk, middle + trunk / 2)
+    box(cell, "met4", link - 0.2, y - 0.165, link + 0.2, link_y + trunk / 2)
+    box(cell, "met4", link - 0.2, link_y - trunk / 2, lsb_trunk, link_y + trunk / 2)
 
-    # plates of one bit that follow each other up a column join on metal3 across the lane between them,
-    # and one met2 track leaves the lowest of them for its bus under the bottom dummy row
+    # one met2 track for every plate, down to its bus under the bottom dummy row. plates of one bit are never
+    # joined on metal3, because a join adds fringe from the TOP straps to that bit alone.
     # the short buses of the middle columns lie between the long ones of the whole columns
     groups = (["BP8", "BP6", "BP4", "BP5", "BP7"], ["BP3", "BP0", "BPT", "BP1", "BP2"])
     bus_y = {net: snap(tab + ARRAY["bus_pitch"] * (index + 0.5)) for group in groups for index, net in enumerate(group)}
@@ -195,25 +211,20 @@ def draw_array():
     tracks = {}
     columns = sorted({column for (_, column), site in sites.items() if site[0] == "unit"})
     for column in columns:
-        runs = []
-        for row in range(1, rows + 1):
-            kind, _, bottom = sites[(row, column)]
-            if kind != "unit":
-                continue
-            if runs and runs[-1][0] == bottom and runs[-1][2] == row - 1:
-                runs[-1][2] = row
-            else:
-                runs.append([bottom, row, row])
-        for index, (bottom, first, last) in enumerate(runs):
-            x, y = centre(first, column)
-            for row in range(first, last):
-                box(cell, "met3", x - plate / 2, centre(row, column)[1] + unit / 2 + surround, x + plate / 2,
-                    centre(row + 1, column)[1] - unit / 2 - tab)
-            x = snap(x + (index - (len(runs) - 1) / 2) * ARRAY["track_pitch"])
-            y = snap(y - unit / 2 - CAPM_VIA - VIA / 2)
-            via(cell, "via2", x, y)
+        plates = [(row, sites[(row, column)][2]) for row in range(1, rows + 1) if sites[(row, column)][0] == "unit"]
+        # every track of a column runs up to the top row, so that each crosses every lane. under the bridge
+        # they stop at its plate. the top plate takes the leftmost track, which keeps bit 4's track in the
+        # corner away from the TOP trunk.
+        x, y = centre(rows, column)
+        reach = y - unit / 2 - CAPM_VIA + 0.085
+        if sites[(rows, column)][0] == "bridge":
+            reach = y - bridge_l / 2 - tab
+        for index, (row, bottom) in enumerate(reversed(plates)):
+            x, y = centre(row, column)
+            x = snap(x + (index - (len(plates) - 1) / 2) * ARRAY["track_pitch"])
+            via(cell, "via2", x, snap(y - unit / 2 - CAPM_VIA - VIA / 2))
             cut(cell, "via", x, bus_y[bottom])
-            box(cell, "met2", x - width / 2, bus_y[bottom] - 0.2, x + width / 2, y + VIA / 2 + 0.085)
+            box(cell, "met2", x - width / 2, bus_y[bottom] - 0.2, x + width / 2, reach)
             tracks.setdefault(bottom, []).append(x)
 
     # buses and pins

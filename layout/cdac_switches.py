@@ -23,17 +23,20 @@ BITS = {
             wrn=0.42, wcm=1.5),
 }
 
-# blocks from the left: the segment of TOP, the devices that serve both segments, the segment of LSBTOP
-ORDER = [8, 7, 6, 5, 4, "common", 3, 2, 1, 0]
+# blocks from the left: the TOP reset switch, the segment of TOP, the devices that serve both segments, the
+# segment of LSBTOP and its termination, which is switched like bit 0. each reset switch lies under its own
+# trunk, so that neither top plate runs beside a bottom-plate track.
+ORDER = ["top", 8, 7, 6, 5, 4, "common", 3, 2, 1, 0, "T"]
 
-# met3 buses from the bottom, net and width. SAMPLE_LATE comes last, so that the met4 strap of its
-# capacitor, which sits on the end of the VSS bus, runs straight across onto it.
-BUSES = [("VREFN", 1.2), ("VIN", 0.8), ("BOOT", 0.6), ("VCM", 1.2), ("VREFP", 1.2), ("VDDA", 1.0), ("VSS", 1.0),
-         ("SAMPLE_LATE", 0.4)]
+# met3 buses from the bottom, net and width. SAMPLE_TOP and SAMPLE_TOPB reach both reset switches. SAMPLE_LATE
+# comes last, so that the met4 strap of its capacitor, which sits on the end of the VSS bus, runs straight
+# across onto it.
+BUSES = [("SAMPLE_TOP", 0.4), ("SAMPLE_TOPB", 0.4), ("VREFN", 1.2), ("VIN", 0.8), ("BOOT", 0.6), ("VCM", 1.2),
+         ("VREFP", 1.2), ("VDDA", 1.0), ("VSS", 1.0), ("SAMPLE_LATE", 0.4)]
 
 # columns that get an empty slot either side: the charge nodes of the array, and SAMPLE_LATE, whose
 # load sets the late-sample delay
-QUIET = {"BP", "TOP", "LSBTOP", "BPT", "SAMPLE_LATE"}
+QUIET = {"BP", "TOP", "LSBTOP", "SAMPLE_LATE"}
 
 WMAX = 6.0
 MARGIN = 1.3  # keeps the wells of neighbouring blocks 1.27 um apart
@@ -87,20 +90,25 @@ def common_devices():
         "sinvp": (p, 2, 0.15, "SAMPLE"), "sinvn": (n, 1, 0.15, "SAMPLE"),
         "tinvp": (p, 2, 0.15, "SAMPLE_TOP"), "tinvn": (n, 1, 0.15, "SAMPLE_TOP"),
         "latep": (p, 1, 0.15, "SAMPLEB"), "laten": (n, 0.42, 5.5, "SAMPLEB"),
-        "latebp": (p, 1, 0.15, "SAMPLE_LATE"), "latebn": (n, 0.42, 0.15, "SAMPLE_LATE"),
-        "rtopn": (nlvt, 8, 0.35, "SAMPLE_TOP"), "rtopp": (plvt, 8, 0.35, "SAMPLE_TOPB"),
         "rlsbn": (nlvt, 4, 0.35, "SAMPLE_TOP"), "rlsbp": (plvt, 4, 0.35, "SAMPLE_TOPB"),
-        "int": (n, 0.42, 0.15, "BOOT"),
-        "cmtnl": (nlvt, 1.5, 0.35, "SAMPLE_LATEB"), "cmtpl": (plvt, 1.5, 0.35, "SAMPLE_LATE"),
     }
+    # the reset drains face into the block. drawn the other way, LSBTOP couples 0.3 fF to bit 4's RNB, which
+    # lowers the carries of bits 5 to 8 by about 0.05 LSB.
     rows = [
-        ["SAMPLEB sinvn VSS tinvn SAMPLE_TOPB", "SAMPLE_LATEB latebn VSS", "BPT int VIN"],
+        ["SAMPLEB sinvn VSS tinvn SAMPLE_TOPB"],
         ["SAMPLE_LATE laten VSS"],
-        ["TOP rtopn VCM", "LSBTOP rlsbn VCM", "BPT cmtnl VCM"],
-        ["TOP rtopp VCM", "LSBTOP rlsbp VCM", "BPT cmtpl VCM"],
-        ["SAMPLEB sinvp VDDA tinvp SAMPLE_TOPB", "SAMPLE_LATE latep VDDA latebp SAMPLE_LATEB"],
+        ["VCM rlsbn LSBTOP"],
+        ["VCM rlsbp LSBTOP"],
+        ["SAMPLEB sinvp VDDA tinvp SAMPLE_TOPB", "SAMPLE_LATE latep VDDA"],
     ]
     return devices, rows
+
+
+def top_devices():
+    devices = {"rtopn": ("nfet_01v8_lvt", 8, 0.35, "SAMPLE_TOP"), "rtopp": ("pfet_01v8_lvt", 8, 0.35, "SAMPLE_TOPB")}
+    # the drains face into the block. drawn the other way, TOP couples 0.02 fF to bit 8's CMONB, which raises
+    # bit 8's carry by about 0.05 LSB.
+    return devices, [["VCM rtopn TOP"], ["VCM rtopp TOP"]]
 
 
 def fingers(width):
@@ -325,14 +333,18 @@ def draw_switches():
     for key in ORDER:
         if key == "common":
             devices, chains = common_devices()
-            edges = {"TOP": "top", "LSBTOP": "top", "BPT": "top", "SAMPLE": "bottom", "SAMPLE_TOP": "bottom"}
+            edges = {"LSBTOP": "top", "SAMPLE": "bottom", "SAMPLE_TOP": "bottom"}
             name, rename = "cdac_switches_common", {}
+        elif key == "top":
+            devices, chains = top_devices()
+            edges = {"TOP": "top"}
+            name, rename = "cdac_switches_top", {}
         else:
-            devices, chains = bit_devices(BITS[key])
+            devices, chains = bit_devices(BITS[0 if key == "T" else key])
             edges = {"BP": "top", "HI": "bottom", "LO": "bottom"}
             name, rename = f"cdac_switches_bit{key}", {net: f"{net}{key}" for net in edges}
         nets = {gate for *_, gate in devices.values()} | {net for chain in sum(chains, []) for net in chain.split()}
-        edges.update({net: "bus" for net, _ in BUSES if net in nets})
+        edges.update({net: "bus" for net, _ in BUSES if net in nets and net not in edges})
         blocks.append((name, rename, plan_block(devices, chains, edges)))
 
     # shorter blocks are raised to the top edge, where their array nodes leave
@@ -366,7 +378,7 @@ def draw_switches():
     width = x
     for net, (y0, y1) in buses.items():
         box(cell, "met3", 0, y0, width, y1)
-        pins[net] = [("met3", 0, y0, 1.0, y1)]
+        pins.setdefault(net, [("met3", 0, y0, 1.0, y1)])
 
     # late-sample capacitor on the end of the VSS bus, its top plate strapped on met4 to SAMPLE_LATE
     left = width + 2.0

@@ -326,6 +326,31 @@ Residues after the shared block-bench include
    0.0013 to 0.0017 LSB at that corner, more than the under 0.001 LSB that the deck's comment gives
    for ss_cold on the schematic, and far inside the 0.25 LSB rows.
 
+Refinement mode
+---------------
+
+Bit buses still high in the termination runs
+   The first cdac_weights run with the two termination steps read -0.53 V for each of them on the
+   linear test cdac. The LO sources of bits 0 to 7 were periodic pulses that stayed on in every run
+   after their own, so the whole array stepped to VREFN with the termination. Each LO pulse now
+   stops after bit 8's run, and on the linear cdac the steps read 0.500 of bit 0's two-sided step.
+
+TOPN moves with the P side's termination
+   With only the P side's termination stepping, TOPN moved by 0.049 LSB on the linear test cdac
+   and by 0.036 to 0.049 LSB on the drawn array (cdac_weights at the four corners), because the
+   preamplifier's input pair couples about a tenth of the TOPP step into TOPN. The termination_topn
+   row therefore allows 0.15 LSB, which a termination on the N side's swapped buses (about half an
+   LSB on TOPN) would exceed.
+
+A make-before-break termination draws almost nothing more
+   A charge row on the refinement mode was meant to catch a termination decode that makes before
+   it breaks. cdac_charge at tt on the schematic, with the termination's interlock removed in a
+   copy of the cell, gave 13.63 fC more from VREFP in the refinement mode, against 13.39 fC with the
+   interlock, so the bit-0 switches of the termination short VCM to a reference for only 0.25 fC.
+   No bound on the charge can see that, so the reference_charge_refine row holds the conversion's
+   whole charge in that mode (0.72 pC), and the termination takes bit 0's cell, whose interlock is
+   the one that the reference_charge row guards on every bit.
+
 Controller and flow
 -------------------
 

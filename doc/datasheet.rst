@@ -18,8 +18,9 @@ Block diagram
     VINP ------------------------> cdac P -- TOPP --+
                                                     +--> preamp --> latch -- COMP --> tavac_control --> DATA[11:0]
     VINN ------------------------> cdac N -- TOPN --+       ^          ^                               --> DONE
-               sampler N -- BOOTN --+                     NBIAS    COMP_CLK   <-- CLK, PD
+               sampler N -- BOOTN --+                     NBIAS    COMP_CLK   <-- CLK, PD, REFINE
     VREFP VREFN VCM --> both cdacs              bias <-- PD     SAMPLE, SAMPLE_TOP, HI[8:0], LO[8:0] <--+
+                                                                HIT, LOT (cdac P only) <-----------------+
 
 .. list-table::
    :header-rows: 1
@@ -32,10 +33,11 @@ Block diagram
        one NMOS input switch for each unit capacitor.
    * - cdac
      - Split array on cap_mim_m3_1 (unit 3 x 3 um): bits 8 to 4 of 16u to 1u on the top plate,
-       bits 3 to 0 of 8u to 1u and a 1u termination behind a 3.10 x 3.10 um bridge, 32u (0.64 pF) a
-       side. Each bottom plate has an input switch and VREFP, VCM and VREFN switches, decoded
+       bits 3 to 0 of 8u to 1u and a 1u termination behind a bridge of about 16u/15, 32u (0.64 pF)
+       a side. Each bottom plate has an input switch and VREFP, VCM and VREFN switches, decoded
        locally from HI and LO so that a reference switch closes only after the VCM switch has
-       opened, and the other way round.
+       opened, and the other way round. The termination has bit 0's switches, driven by HIT and
+       LOT, which only the refinement mode raises.
    * - preamp
      - NMOS pair (nfet_01v8_lvt) with pfet_01v8_lvt diode loads and a long current bleed that
        carries three quarters of each side, 42.5 uA at tt (30.5 to 60.2 uA over the corners) from
@@ -47,8 +49,8 @@ Block diagram
      - Beta multiplier with a res_high_po resistor and a start-up branch. PD switches every gate
        off.
    * - tavac_control
-     - Synthesisable SystemVerilog: cycle counter, successive approximation, repeat counter,
-       output register and the power-down sequence.
+     - Synthesisable SystemVerilog: cycle counter, successive approximation, repeat counter, mode
+       register, termination outputs (HIT, LOT), output register and the power-down sequence.
 
 The comparator (preamplifier and latch) and the cdac are drawn, and every simulated figure below
 that involves them comes from their extracted netlists, with the sampler and the bias on their
@@ -81,6 +83,11 @@ Ports
      - in
      - VDDD levels
      - high for power-down, which also resets the controller; must be high while the supplies ramp
+   * - REFINE
+     - in
+     - VDDD levels
+     - low for the specification's mode, high for the refinement mode (see Modes); read at the start
+       of each conversion
    * - DATA[11:0]
      - out
      - VDDD levels
@@ -94,9 +101,10 @@ Ports
      - 1.62 to 1.98 V
      - analog supply, logic supply and ground
 
-One LSB is 2.34 mV (2.4 V over 1024 codes). DATA = 4 x (code with bit 0 cleared) + S, where S
-(0 to 4) counts the ones among the four repeats of comparison 10. With a noiseless comparator S is
-0 or 4 and DATA is four times the 10-bit code.
+One LSB is 2.34 mV (2.4 V over 1024 codes). With REFINE low, DATA = 4 x (code with bit 0 cleared)
++ S, where S (0 to 4) counts the ones among the four repeats of comparison 10. With a noiseless
+comparator S is 0 or 4 and DATA is four times the 10-bit code. The refinement mode forms DATA
+otherwise, on the same transfer line (see Modes).
 
 The repeats refine only the transitions that comparison 10 decides, which are those between an even
 code 2k and the odd code 2k + 1. Across such a transition DATA takes the values 8k to 8k + 4 as the
@@ -125,7 +133,9 @@ the high half.
    * - 4 to 13
      - comparisons 1 to 10, each registered at the next rising edge, which also moves the DAC
    * - 14 to 17
-     - comparisons 11 to 14 repeat comparison 10 at the same DAC level
+     - comparisons 11 to 14 repeat comparison 10 at the same DAC level, or in the refinement mode
+       compare with the centre of the code, where the edge that registers comparison 10 has moved
+       the termination
    * - 18
      - the last repeat is registered, and the bottom plates return to VCM
    * - 19
@@ -171,6 +181,47 @@ PD is released to the controller through two flip-flops. A wake counter then hol
 for 7 cycles, so comparison 1 fires at least 0.62 us after PD release, after the bias has started
 (bias start-up is held to 0.5 us by its own row). The first DONE rises 27.5 to 28.5 cycles
 (1.38 to 1.43 us) after PD release, depending on where the release falls in the clock cycle.
+
+Modes
+-----
+
+REFINE selects what the four repeats do. The controller registers it at the rising edge that starts
+a conversion (cycle 0), so a change during a conversion takes effect at the next one, and PD resets
+it low. Both modes share the transfer line DATA = 4 x (input in LSB from the bottom of the range) - 2,
+so switching modes moves no code's centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 30 22 22
+
+   * - Mode
+     - REFINE
+     - Comparison 10
+     - Comparisons 11 to 14
+     - DATA
+   * - specification
+     - low
+     - sets the level that the repeats compare with, and is not counted
+     - S counts their ones
+     - 4 x (C10 with bit 0 cleared) + S
+   * - refinement
+     - high
+     - decides bit 0, and the edge that registers it moves the P side's termination half an LSB
+       towards the centre of the decided code (HIT on a one, LOT on a zero)
+     - compare with that centre, n counts their ones
+     - 4 x C10 - 1 + r, with r = 0 for n = 0, 1 for n = 1 to 3 and 2 for n = 4, and 0 where that
+       would be -1
+
+In the specification's mode the repeats refine only the odd transitions. In the refinement mode every
+code is split at its centre. An input in the lower half of code c gives 4c - 1 and one in the upper
+half 4c + 1, and repeats that disagree, which happens only within about the comparator's noise of
+the centre, give 4c. The termination moves one side's top plate by half of bit 0's step on both
+sides together, which is half an LSB differentially. The N side's termination stays at VCM, because
+on the N side's swapped buses it would step against the P side's and make the step a whole LSB.
+HIT and LOT fall with HI and LO at the edge that registers the last repeat. The timing of the
+conversion, of DATA and of DONE is that of the specification's mode.
+
+@MODES_FIGURES@
 
 Operating conditions
 --------------------
@@ -876,8 +927,9 @@ Curves
 
 .. figure:: plots/sndr_noise.png
 
-   Model SNDR against comparator noise, with and without the four repeats, lowest of five
-   capacitor draws. The vertical line is the design's noise at its noisiest corner.
+   Model SNDR against comparator noise in the specification's mode with and without the four
+   repeats, and in the refinement mode, lowest of five capacitor draws. The vertical line is the
+   design's noise at its noisiest corner.
 
 .. figure:: plots/offset_histogram.png
 
@@ -911,10 +963,6 @@ Limits and open points
   ``make plots`` at ff_hot the repeats gain at most 1.49 dB, at 0.30 LSB, where the SNDR with the
   repeats is 58.17 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
   met. No resizing of the comparator for it has been tried.
-- The model-SNDR stretch row is missed at ff_hot (59.29 dB) and tt (59.91 dB) against 60 dB with
-  the drawn array's weights, whose largest major-carry error is 0.18 LSB at ff_hot. It was met at
-  60.03 dB with the weights counted from the schematic's capacitors. No trim of the array for it
-  has been tried.
 - The largest voltage across a sampler device is VDDA + 0.04 to 0.07 V for under a nanosecond at
   the SAMPLE edges, and up to 0.07 V of it is the overshoot of SAMPLE itself from its kit buffer.
   The kit documents no rating of its 1.8 V devices under $PDK_ROOT that allows it.
@@ -926,8 +974,11 @@ Limits and open points
   n-well on CTOP, which its schematic assumes.
 - Magic extracts no capacitance between the capm plates of neighbouring MIMs and reads metal4 over
   capm as plate capacitance (see Layout).
-- Conversions at the largest levels at an input common mode of VCM +/- 0.15 V have not been run
-  (see Input range). ``make transitions`` and ``make crossed`` have not been run on the drawn cdac.
+- ``make transitions`` and ``make input-range`` were last run on the array before its carries were
+  centred (commit 2ccda71), and ``make crossed`` has not been run on the drawn cdac.
+- The refinement mode is converted on transistors at tt and ss_cold only (refine_dc). Its SNDR is a
+  model figure, and with silent devices the transistors never show the centre code 4c that
+  disagreeing repeats give.
 - The references and VCM are ideal sources behind 10 ohm in every bench. The charge that the
   arrays draw is given above for the reference buffers that the panel must provide.
 - The column offset of about 1.3 LSB rms is left to the panel's offset correction, since there is

@@ -358,6 +358,16 @@ module tavac_control_tb;
   real offset_list[] = '{3.3, -7.6, 0.4, 2.0, -2.0};
   real offset_vin_list[] = '{10.2, -200.9, 0.1, 511.2, -511.2};
 
+  task automatic convert_ends_and_transitions();
+    foreach (vin_list[j]) convert(vin_list[j]);
+    foreach (transition_list[j]) begin
+      convert(transition_list[j] - 0.25);
+      convert(transition_list[j] + 0.25);
+      convert(transition_list[j] - 0.75);
+      convert(transition_list[j] + 0.75);
+    end
+  endtask
+
   initial begin
     bit seen;
     int refined_start, checked_start, refined_scrambled, specified_scrambled;
@@ -370,16 +380,8 @@ module tavac_control_tb;
     // every code at mid-step
     for (int i = -512; i < 512; i++) convert(i + 0.5);
 
-    // beyond both ends
-    foreach (vin_list[j]) convert(vin_list[j]);
-
-    // near the major transitions
-    foreach (transition_list[j]) begin
-      convert(transition_list[j] - 0.25);
-      convert(transition_list[j] + 0.25);
-      convert(transition_list[j] - 0.75);
-      convert(transition_list[j] + 0.75);
-    end
+    // beyond both ends and near the major transitions
+    convert_ends_and_transitions();
 
     // comparator offset
     convert(10.2, 3.3);
@@ -435,13 +437,7 @@ module tavac_control_tb;
     end
 
     // refinement mode, ends, transitions and offset
-    foreach (vin_list[j]) convert(vin_list[j]);
-    foreach (transition_list[j]) begin
-      convert(transition_list[j] - 0.25);
-      convert(transition_list[j] + 0.25);
-      convert(transition_list[j] - 0.75);
-      convert(transition_list[j] + 0.75);
-    end
+    convert_ends_and_transitions();
     foreach (offset_list[j]) convert(offset_vin_list[j], offset_list[j]);
 
     // every code with every count of repeat ones, in both modes

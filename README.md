@@ -4,7 +4,9 @@ TAVAC is a 10-bit, 1 MS/s differential SAR ADC hard macro for the column readout
 flat-panel chip, on SKY130 1.8 V devices, with one converter for each photodiode column. It samples
 on the bottom plates of a split capacitor DAC through bootstrapped switches, converts with VCM-based
 switching, and repeats its last comparison four times, so that the comparator's noise is averaged
-instead of being paid for in comparator power. DATA is given in quarter LSB.
+instead of being paid for in comparator power. DATA is given in quarter LSB. With REFINE high, a
+refinement mode moves one side's termination half an LSB to the centre of the decided code before
+the repeats, so that every code is split at its centre, on the same transfer line.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices. The comparator
 (preamplifier and StrongARM latch) and the capacitor DAC are drawn by gdstk scripts, and every bench
@@ -18,8 +20,9 @@ figure.
  VINP ──────────────────────▶ cdac P ── TOPP ──┐
                                                ├─▶ preamp ─▶ latch ── COMP ──▶ tavac_control ──▶ DATA[11:0]
  VINN ──────────────────────▶ cdac N ── TOPN ──┘      ▲         ▲              (SystemVerilog)  ──▶ DONE
-            sampler N ── BOOTN ──┘                   NBIAS   COMP_CLK    ◀── CLK, PD
- VREFP VREFN VCM ──▶ both cdacs             bias ◀── PD    SAMPLE, SAMPLE_TOP, HI[8:0], LO[8:0] ◀──┘
+            sampler N ── BOOTN ──┘                   NBIAS   COMP_CLK    ◀── CLK, PD, REFINE
+ VREFP VREFN VCM ──▶ both cdacs             bias ◀── PD    SAMPLE, SAMPLE_TOP, HI[8:0], LO[8:0] ◀──┤
+                                                           HIT, LOT (cdac P only) ◀────────────────┘
 ```
 
 ## Key figures

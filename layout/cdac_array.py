@@ -36,19 +36,25 @@ ARRAY = {
 
 # top row first; a digit is a bit, B the bridge, T the termination
 # whole columns of one bit but for the middle pair. bit 4 and the bridge take opposite corners, the bridge
-# beside the LSBTOP trunk for a short link.
-MSB_FLOOR = ["8 8 7 6 8 7 8 B",
-             "8 8 7 6 5 7 8 8",
-             "8 8 7 5 6 7 8 8",
-             "4 8 7 8 6 7 8 8"]
-LSB_FLOOR = ["3 2 T 3",
-             "3 2 1 3",
-             "3 1 2 3",
-             "3 0 2 3"]
+# beside the LSBTOP trunk for a short link. of the common-centroid orders of the middle pair, this one puts
+# the fewest plates of other bits over a track.
+# the LSB segment reaches TOP through the bridge, which scales its errors down sixteen times, so it keeps no
+# common centroid: bits 3 and 2 take whole columns, and the small bits share the column nearest their switches.
+MSB_FLOOR = ["8 8 7 5 8 7 8 B",
+             "8 8 7 6 6 7 8 8",
+             "8 8 7 6 6 7 8 8",
+             "4 8 7 8 5 7 8 8"]
+LSB_FLOOR = ["3 3 2 1",
+             "3 3 2 1",
+             "3 3 2 0",
+             "3 3 2 T"]
 
-# bottom-plate pins in columns of the grid, between the tracks of two columns or under a dummy column
-PINS = {"BP4": 3.5, "BP5": 4.5, "BP6": 5.5, "BP7": 6.5, "BP8": 7.5,
-        "BPT": 10.5, "BP0": 11.5, "BP1": 12.5, "BP2": 13.5, "BP3": 14}
+# bottom-plate pins in columns of the grid, near the switch of their bit: between the tracks of two columns,
+# in the spare track slot of a middle column or under a dummy column. bit 4's pin stays left of bit 8's, so
+# that nothing lies between it and the left edge.
+SPARE = ARRAY["track_pitch"] / 2 / ARRAY["pitch_x"]
+PINS = {"BP8": 0.5, "BP7": 2.5, "BP6": 4 - SPARE, "BP5": 5 - SPARE, "BP4": 0,
+        "BP3": 10.5, "BP2": 11.5, "BP1": 12.5, "BPT": 13.5, "BP0": 14}
 
 CAPM_SPACE = 1.34  # unrelated metal3 to capm, Magic's capm.11
 CAPM_VIA = 0.15  # via2 and via3 outside a capm, and via3 inside it
@@ -202,29 +208,31 @@ def draw_array(span):
     box(cell, "met4", link - 0.2, y - 0.165, link + 0.2, link_y + trunk / 2)
     box(cell, "met4", link - 0.2, link_y - trunk / 2, lsb_trunk, link_y + trunk / 2)
 
-    # one met2 track for every plate, down to its bus under the bottom dummy row. plates of one bit are never
-    # joined on metal3, because a join adds fringe from the TOP straps to that bit alone.
-    # the short buses of the middle columns lie between the long ones of the whole columns
-    groups = (["BP8", "BP6", "BP4", "BP5", "BP7"], ["BP3", "BP0", "BPT", "BP1", "BP2"])
+    # one met2 track for each bit in a column, from its bus up to the bit's highest plate there, with a via2
+    # from every plate of the bit that it passes. plates of one bit are joined under their metal3, out of the
+    # TOP straps' fringe, and a track passes under no plate above its own. tracks take slots from the left in
+    # the order of their highest plate, with a spare slot after the first where the column has one.
+    # buses from the bottom. a bus whose run passes the tracks of other bits lies below their buses, so that
+    # those tracks end above it.
+    groups = (["BP8", "BP7", "BP4", "BP5", "BP6"], ["BP3", "BP2", "BP1", "BP0", "BPT"])
     bus_y = {net: snap(tab + ARRAY["bus_pitch"] * (index + 0.5)) for group in groups for index, net in enumerate(group)}
     width = ARRAY["track"]
     tracks = {}
     columns = sorted({column for (_, column), site in sites.items() if site[0] == "unit"})
     for column in columns:
-        plates = [(row, sites[(row, column)][2]) for row in range(1, rows + 1) if sites[(row, column)][0] == "unit"]
-        # every track of a column runs up to the top row, so that each crosses every lane. under the bridge
-        # they stop at its plate. the top plate takes the leftmost track, which keeps bit 4's track in the
-        # corner away from the TOP trunk.
-        x, y = centre(rows, column)
-        reach = y - unit / 2 - CAPM_VIA + 0.085
-        if sites[(rows, column)][0] == "bridge":
-            reach = y - bridge_l / 2 - tab
-        for index, (row, bottom) in enumerate(reversed(plates)):
-            x, y = centre(row, column)
-            x = snap(x + (index - (len(plates) - 1) / 2) * ARRAY["track_pitch"])
-            via(cell, "via2", x, snap(y - unit / 2 - CAPM_VIA - VIA / 2))
+        plates = [(row, sites[(row, column)][2]) for row in range(rows, 0, -1) if sites[(row, column)][0] == "unit"]
+        bits = list(dict.fromkeys(bottom for _, bottom in plates))
+        slots = list(range(len(bits)))
+        if 1 < len(bits) < len(plates):
+            slots = [0] + [slot + 1 for slot in slots[1:]]
+        for slot, bottom in zip(slots, bits):
+            x = snap(centre(0, column)[0] + (slot - (len(plates) - 1) / 2) * ARRAY["track_pitch"])
+            own = [row for row, net in plates if net == bottom]
+            for row in own:
+                via(cell, "via2", x, snap(centre(row, column)[1] - unit / 2 - CAPM_VIA - VIA / 2))
             cut(cell, "via", x, bus_y[bottom])
-            box(cell, "met2", x - width / 2, bus_y[bottom] - 0.2, x + width / 2, reach)
+            box(cell, "met2", x - width / 2, bus_y[bottom] - 0.2, x + width / 2,
+                centre(max(own), column)[1] - unit / 2 - CAPM_VIA + 0.085)
             tracks.setdefault(bottom, []).append(x)
 
     # buses and pins

@@ -221,7 +221,57 @@ on the N side's swapped buses it would step against the P side's and make the st
 HIT and LOT fall with HI and LO at the edge that registers the last repeat. The timing of the
 conversion, of DATA and of DONE is that of the specification's mode.
 
-@MODES_FIGURES@
+The two modes at each corner, from the model bench (lowest of 20 capacitor draws, -1 dBFS, with the
+comparator noise and offset that the same run measures):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - SNDR (dB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - specification's mode, four repeats
+     - 60.25
+     - 60.41
+     - 60.32
+     - 60.03
+   * - specification's mode, single decision
+     - 59.46
+     - 59.67
+     - 59.40
+     - 59.12
+   * - refinement mode, comparison 11 alone
+     - 62.78
+     - 63.21
+     - 62.76
+     - 62.07
+   * - refinement mode, four repeats
+     - 63.61
+     - 64.06
+     - 63.62
+     - 62.88
+   * - comparator noise (LSB rms, estimate from .noise)
+     - 0.102
+     - 0.091
+     - 0.114
+     - 0.122
+
+The extra half-LSB decision gives most of the mode's gain: 2.9 to 3.5 dB over a single decision of
+the specification's mode. The repeats then add 0.8 to 0.9 dB, about what they add in the
+specification's mode, because the comparator noise is low. The mode misses its own 63 dB row at
+ff_hot by 0.12 dB, where the noise is highest and the carries' spread is largest (0.063 LSB). A
+termination of the wrong weight costs the mode more than a carry error does. With no noise or
+mismatch the model loses about 8.5 dB with a termination of twice its weight, so rows of
+signoff/cdac.toml hold the step at 0.45 to 0.55 of bit 0's two-sided step, and the model takes the
+termination's weight from that measured step (0.4993 to 0.4996).
+
+refine_dc converts four levels a quarter LSB either side of the centres of codes 506 and 517 on the
+whole circuit at tt and ss_cold. Every level gave 4c - 1 below the centre and 4c + 1 above it, at
+most 0.0009 LSB from the transfer line. In cdac_charge the moving termination draws 21.6 fC more
+from VREFP in one conversion (0.703 pC against 0.681 pC), within its own 0.72 pC row.
 
 Operating conditions
 --------------------
@@ -321,8 +371,9 @@ cases.
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone run of .ci/run on commit b846ee4 (signoff 1.6c, SIGNOFF PASS on
-all three configurations), except where a row names a make target. "Extracted" means the extracted
+Figures are from the clean-clone run of .ci/run on commit 24d5e3a (signoff 1.6c, SIGNOFF PASS on
+the comparator and the cdac, and SIGNOFF FAIL on the converter's one row that signoff/pending now
+lists), except where a row names a make target. "Extracted" means the extracted
 comparator and cdac with the sampler and the bias on their schematics, and "model" the behavioural
 model, whose parameters come from block simulations that the same run makes at the same corner. Min
 and max are over the four corners, and typ is tt. Margin is that of the worst corner, and "own"
@@ -351,59 +402,115 @@ transient.
      - bits
      - DATA in quarter LSB
    * - DC line error, eight levels over 90% of full scale
-     - 0.571
-     - 0.571
-     - 0.572
+     - 0.570
+     - 0.570
+     - 0.577
      - 2
      - 71%
      - LSB
      - convert_dc, extracted
    * - End codes against ideal
-     - 0.210
-     - 0.302
-     - 0.302
+     - 0.249
+     - 0.249
+     - 0.325
      - 4 (own)
      - 92%
      - LSB
      - convert_dc, extracted
    * - SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats
-     - 59.29
-     - 59.91
-     - 60.34
+     - 60.03
+     - 60.25
+     - 60.41
      - 58 (60 stretch)
-     - 1.29 dB (stretch missed at ff_hot and tt)
+     - 2.03 dB (0.03 dB on the stretch)
      - dB
      - model
    * - SNDR with a single LSB decision
-     - 58.40
      - 59.12
-     - 59.58
+     - 59.46
+     - 59.67
      -
      -
      - dB
      - model
    * - Averaging gain of the four repeats
-     - 0.76
+     - 0.74
      - 0.79
-     - 0.92
+     - 0.91
      - 1.5 (stretch)
      - missed
      - dB
      - model
+   * - SNDR in the refinement mode, same conditions
+     - 62.88
+     - 63.61
+     - 64.06
+     - 63 (own)
+     - missed at ff_hot by 0.12 dB
+     - dB
+     - model, REFINE high
+   * - SNDR in the refinement mode with comparison 11 alone
+     - 62.07
+     - 62.78
+     - 63.21
+     -
+     -
+     - dB
+     - model, REFINE high, no repeats
+   * - Refinement mode on transistors, largest distance of DATA from the transfer line, four levels
+     - 0.0002
+     - 0.0009
+     - 0.0009
+     - 0.25 (own)
+     - 100%
+     - LSB
+     - refine_dc, extracted, tt and ss_cold
    * - DNL, INL of the worst capacitor draw
      -
      -
-     - 0.22, 0.55
+     - 0.23, 0.33
      -
      -
      - LSB
      - model at ff_hot, ``make plots``
    * - Largest major-carry error of the drawn array alone
-     - 0.076
-     -
-     - 0.181
+     - 0.030
+     - 0.039
+     - 0.041
      - 0.25
-     - 28%
+     - 84%
+     - LSB
+     - cdac_weights on Magic's netlist of the array (signoff/cdac.toml)
+   * - Spread of the mirrored major carries of bits 4 to 8
+     - 0.045
+     - 0.053
+     - 0.063
+     - 0.1 (own)
+     - 37%
+     - LSB
+     - cdac_weights on Magic's netlist of the array (signoff/cdac.toml)
+   * - Mean of the mirrored major carries of bits 4 to 8
+     - 0.987
+     - 0.987
+     - 0.992
+     - 0.95 to 1.05 (own)
+     - 0.037 LSB
+     - LSB
+     - cdac_weights on Magic's netlist of the array (signoff/cdac.toml)
+   * - Termination step on HIT and on LOT over bit 0's two-sided step
+     - 0.4993
+     - 0.4995
+     - 0.4996
+     - 0.45 to 0.55 (own)
+     - 0.049
+     -
+     - cdac_weights on Magic's netlist of the array (signoff/cdac.toml)
+   * - TOPN move while the P side's termination steps
+     - 0.037
+     - 0.046
+     - 0.052
+     - 0.15 (own)
+     - 66%
      - LSB
      - cdac_weights on Magic's netlist of the array (signoff/cdac.toml)
    * - Comparator offset sigma, 30 mismatch samples at ss_cold
@@ -424,9 +531,9 @@ transient.
      - model's own runs, extracted
    * - Comparator noise, input-referred
      - 0.091
-     - 0.103
-     - 0.123
-     - 0.35 (ss_hot, 0.115)
+     - 0.102
+     - 0.122
+     - 0.35 (ss_hot, 0.114)
      - 67%
      - LSB rms
      - comparator_noise deck, extracted, estimate from .noise (the row at ss_hot, the other corners through the model bench)
@@ -439,11 +546,11 @@ transient.
      -
      - comparator_settle, extracted, three corners
    * - Residue error 25 ns after the 256 and 128 LSB steps, input CM 0.75, 0.9 and 1.05 V
-     - 0.014
+     - 0.006
      -
-     - 0.129
+     - 0.098
      - 0.25 (own)
-     - 48%
+     - 61%
      - LSB
      - comparator_settle, extracted, three corners
    * - DAC time constant after the 256 LSB step
@@ -455,11 +562,11 @@ transient.
      - ns
      - cdac_settle, extracted, three corners
    * - Tracking time constant after a full-scale input step
-     - 0.68
+     - 0.66
      -
-     - 1.95
+     - 1.68
      - 10 (own)
-     - 80%
+     - 83%
      - ns
      - sampler_track, extracted cdac, three corners
    * - Supply ripple, 50 mVpp square at 4.1 MHz, mid-scale code movement over eight conversions
@@ -504,10 +611,10 @@ transient.
      - bias_startup, schematic
    * - Power, VDDA and the references, 1 MS/s
      - 0.092
-     - 0.137
+     - 0.138
      - 0.217
      - 0.5 (tt)
-     - 73%
+     - 72%
      - mW
      - convert_dc, extracted
    * - Power-down current of the analog blocks and the kit buffers, sum over VDDA, VDDD, VREFP, VREFN and VCM
@@ -576,14 +683,22 @@ transient.
      - sampler_track, schematic, three corners
    * - Charge per conversion from VREFP, and returned to VREFN
      -
-     - 0.689, 0.663
+     - 0.681, 0.655
      -
      - 0.7 (own, VREFP)
-     - 1.5%
+     - 2.7%
+     - pC
+     - cdac_charge, extracted, tt
+   * - Charge per conversion from VREFP in the refinement mode
+     -
+     - 0.703
+     -
+     - 0.72 (own)
+     - 2.4%
      - pC
      - cdac_charge, extracted, tt
    * - Controller setup and hold slack, 5% derate
-     - 12.118, 0.095
+     - 12.121, 0.083
      -
      -
      - 0
@@ -620,7 +735,7 @@ difference between columns shows in the image as fixed-pattern stripes. The mode
 Gaussian draw, standardised so that the 100 offsets have exactly the mean and sigma that the model's
 own mismatch runs measure at the corner (20 fixed seeds, extracted comparator). Offsets are referred
 to the input through the attenuation that the simulated weights of the extracted cdac imply
-(0.729 to 0.799). For each column a least-squares line is fitted to the noiseless transfer from -460 to
+(0.734 to 0.804). For each column a least-squares line is fitted to the noiseless transfer from -460 to
 +460 LSB. The offset is the line's input offset in LSB at the converter input, and the gain error
 is its slope less one, in percent of full scale.
 
@@ -634,32 +749,32 @@ is its slope less one, in percent of full scale.
      - ss_hot
      - ff_hot
    * - Offset sigma (LSB)
-     - 1.27
+     - 1.26
      - 1.25
-     - 1.23
-     - 1.35
+     - 1.22
+     - 1.34
    * - Largest offset (LSB)
-     - 3.79
-     - 3.74
-     - 3.69
-     - 3.98
+     - 3.76
+     - 3.72
+     - 3.66
+     - 3.96
    * - Gain error sigma (% of full scale)
-     - 0.012
+     - 0.013
      - 0.012
      - 0.012
      - 0.013
    * - Largest gain error (% of full scale)
-     - 0.032
+     - 0.035
+     - 0.035
+     - 0.034
      - 0.036
-     - 0.038
-     - 0.042
    * - Comparator offset mean, sigma (mV), 20 runs
      - -0.73, 2.26
      - -0.75, 2.34
      - -0.77, 2.30
      - -0.68, 2.30
 
-The offset's effect on SNDR is small: the lowest SNDR of the 20 draws is 0.05 to 0.11 dB lower
+The offset's effect on SNDR is small: the lowest SNDR of the 20 draws moves by at most 0.01 dB
 without it.
 
 Column offset is almost all comparator offset, about 1.3 LSB rms, and is left for the panel's dark-frame
@@ -669,8 +784,7 @@ below one LSB at full scale.
 Power
 -----
 
-Power at tt, 27 C, 1.8 V and 1 MS/s, averaged over seven conversions of convert_dc (extracted). The
-drawn cdac's wiring adds about 6 uW to VDDA and 0.15 uW to the references against the schematic:
+Power at tt, 27 C, 1.8 V and 1 MS/s, averaged over seven conversions of convert_dc (extracted):
 
 .. list-table::
    :header-rows: 1
@@ -679,17 +793,17 @@ drawn cdac's wiring adds about 6 uW to VDDA and 0.15 uW to the references agains
    * - Supply
      - uW
    * - VDDA: preamplifier (42.5 uA, from bias_startup at tt)
-     - 76
+     - 76.5
    * - VDDA: bias, latch, samplers, DAC decode and their switching
-     - 60
+     - 60.4
    * - VREFP and VREFN
-     - 0.76
+     - 0.75
    * - VCM
-     - 0.02
+     - 0.004
    * - Total, as the power row counts it
-     - 137.1
+     - 137.6
    * - VDDD: the kit buffers between the controller and the analog blocks
-     - 5.4
+     - 5.6
 
 The specification counts analog blocks only. The controller runs in Icarus in every whole-circuit
 bench, so its own power is not simulated, and VDDD carries only the kit buffers there.
@@ -698,7 +812,7 @@ The power-down current row counts the analog blocks and the kit buffers between 
 the circuit, as the specification counts power. It is the sum over the pins below, taken over the
 last microsecond of power-down in wakeup (extracted). The controller's own leakage is not in it.
 The flow's Liberty power report gives the leakage of the controller's cells at the fast Liberty
-corner (ff, 100 C, 1.95 V) as 5.3 uW, which is 2.7 uA from VDDD beside the 0.73 uA of the row at
+corner (ff, 100 C, 1.95 V) as 5.2 uW, which is 2.7 uA from VDDD beside the 0.73 uA of the row at
 ff_hot.
 
 .. list-table::
@@ -874,38 +988,46 @@ extracted comparator is -0.06 to -0.08 mV over the four corners (schematic -0.08
      - no violation
      - 23 devices and 7 ports match
    * - cdac (one side)
-     - 12745 um2
-     - 1304 fF
+     - 14350 um2
+     - 1444 fF
      - no violation
-     - 289 devices and 28 ports match
+     - 313 devices and 30 ports match
 
 The cdac is drawn by layout/cdac.py (gdstk) as one side, which the top level instances twice. Its
 47 units and the bridge sit in one array of 3 x 3 um MIMs at a pitch of 5.5 x 4.9 um with a ring of
-42 dummy units on VSS. The top segment (bits 8 to 4 and the bridge) fills a block of 4 x 8 sites.
-Bits 8 and 7 fill whole columns about its centre, and bits 6, 5 and 4 share the two middle columns
-with the bridge, each of bits 8 to 5 about the block's centre in both directions. The LSB segment
-(bits 3 to 0 and the termination) fills a block of 4 x 4 sites of its own in the same way, and a
-column of dummies separates every TOP capm from every LSBTOP capm. The plates of one bit that
-follow each other up a column join on metal3, so one metal2 track leaves each run of plates, and
-only the tracks of the middle columns pass under a plate of another bit: a coupling between two
-bottom plates draws charge from the references at every decision (cdac_charge). Every MIM, the
-bridge and the termination included, has a metal4 strap over the same share of its capm. No
-bottom-plate wire runs under a TOP or LSBTOP strap, the bridge's link to LSBTOP runs in the lane
-above it, where no bottom plate is joined, and a metal3 VSS shield lies under the TOP run to the
-reset switch.
+dummy units on VSS. The top segment (bits 8 to 4 and the bridge) fills a block of 4 x 8 sites.
+Bits 8 and 7 fill whole columns about its centre, bits 6 and 5 share the two middle columns with
+two units of bit 8, and bit 4 and the bridge take opposite corners, so that each of bits 8 to 5
+lies about the block's centre in both directions. The LSB segment fills a block of 4 x 4 sites of
+its own, with bits 3 and 2 in whole columns and bits 1 and 0 and the termination in the column
+next to their switches. It has no common centroid, because its errors reach TOP through the bridge
+about 16 times smaller. A column of dummies separates every TOP capm from every LSBTOP capm.
 
-The nine bit switch cells are drawn by one function from a width table, in a row below the array,
-with the sample complements, the late-sample delay, the top-plate reset switches and the
-termination switches in a cell of their own between bits 4 and 3. A channel of metal3 tracks joins
-each bottom plate to its switch cell, and neither TOP nor LSBTOP crosses a track.
+No plates are joined on metal3. Each bit has one metal2 track in each of its columns, up to its
+highest plate there and down to its bus under the bottom dummy row, with a via onto every plate
+that it passes, so that no track runs under a plate above its own. Every MIM, the bridge and the
+termination included, has a metal4 strap over the same share of its capm, and each row strap ends
+in a stub at the capm of the dummy beyond its last unit. Both trunks drop straight to their reset
+switches, the TOP reset switch standing in its own block at the left end of the switch row, so that
+no top plate runs beside a bottom-plate track. The LSBTOP trunk runs beside the separating dummies'
+capm rather than over it, and a 6 um LSBTOP finger under a TOP line along the top edge adds about
+0.7 fF to the fixed coupling between them (1.5 fF in all). That coupling balances the fixed load on
+the LSB-segment node, so that the LSB segment keeps its weight over the MIM corners, and the bridge
+(3.145 x 3.14 um, 21.8 fF at tt) was trimmed with cdac_weights at the four corners.
+
+The ten switch cells, the termination's included, are drawn by one function from a width table in
+a row below the array, with the sample complements, the late-sample delay and the LSBTOP reset
+switch in a cell of their own between bits 4 and 3. A channel of metal3 tracks joins each bottom
+plate to its switch cell.
 
 Magic's sky130 tech file has no capacitance rule for capm, so the coupling between the top plates
 of neighbouring MIMs is not extracted and metal4 drawn over capm reads as plate capacitance that
-silicon lacks. Beside the MIMs themselves, the extraction puts 0.67 to 0.73 fF a unit between each
-bottom plate and its top plate on bits 8 to 4 and 2 to 0 (about 3.5% of a unit), part of it that
-reading; bit 3, under the LSBTOP trunk, has 0.87 fF a unit. The equal straps keep the error in
-every weight's ratio, and the dummy column keeps TOP and LSBTOP units from facing each other, but
-the absolute weights of the extracted array are up to about 3.5% higher than silicon's.
+silicon lacks. Beside the MIMs themselves, the extraction puts 0.675 to 0.682 fF a unit between
+the bottom plates of bits 8 to 5 and TOP, 0.662 fF on bit 4, and 0.662 to 0.725 fF a unit between
+those of the LSB segment and LSBTOP, about 3.4% of a unit and part of it that reading. The carries
+rows hold what differs between the bits, and the dummy column keeps TOP and LSBTOP units from
+facing each other, but the absolute weights of the extracted array are up to about 3.5% higher than
+silicon's, and the finger's coupling is only as exact as Magic's fringe rules.
 
 The converter's benches simulate the cdac's extraction with its parallel fingers and the MIM units
 of each bit merged, and with the couplings between two nets off the signal path moved to ground
@@ -958,17 +1080,20 @@ layout pictures by ``make layout-plots``.
 Limits and open points
 ----------------------
 
-- The averaging-gain stretch row is missed (0.76 to 0.92 dB against 1.5 dB). The comparator noise,
-  0.091 to 0.123 LSB rms, lies below the noise at which four repeats pay off. In the sweep of
-  ``make plots`` at ff_hot the repeats gain at most 1.49 dB, at 0.30 LSB, where the SNDR with the
-  repeats is 58.17 dB, below the 60 dB stretch row. With this array the two stretch rows cannot both be
-  met. No resizing of the comparator for it has been tried.
+- The averaging-gain stretch row is missed (0.74 to 0.91 dB against 1.5 dB). The comparator noise,
+  0.091 to 0.122 LSB rms, lies below the noise at which four repeats pay off. In the sweep of
+  ``make plots`` at ff_hot the repeats gain 1.53 dB at 0.25 LSB and 1.61 dB at 0.30 LSB, where the
+  SNDR with the repeats is 59.32 and 58.85 dB, below the 60 dB stretch row. With this array the two
+  stretch rows cannot both be met. No resizing of the comparator for it has been tried.
+- The refinement mode's own SNDR row (63 dB) is missed at ff_hot, 62.88 dB, and met at the other
+  three corners (63.61 to 64.06 dB). The array drawn before the reference charge was brought back
+  under its row gave 63.09 dB there (model bench on b0b1df6). The row stays in signoff/pending.
 - The largest voltage across a sampler device is VDDA + 0.04 to 0.07 V for under a nanosecond at
   the SAMPLE edges, and up to 0.07 V of it is the overshoot of SAMPLE itself from its kit buffer.
   The kit documents no rating of its 1.8 V devices under $PDK_ROOT that allows it.
-- reference_charge is met with 1.5% to spare. Each side's bottom plates still carry about 23 fF
-  between each other and 127 fF to quiet nets in the extraction, which the references charge at
-  every move.
+- reference_charge is met with 2.7% to spare (0.681 pC). Each side's bottom plates still carry
+  about 19.5 fF between each other and 161 fF to quiet nets in the extraction, which the
+  references charge at every move.
 - The sampler and the bias are not drawn. They are schematics with junction areas and estimated
   wire loads, and the sampler's four nfets on BOOT need an isolated p-well on CBOT inside a deep
   n-well on CTOP, which its schematic assumes.

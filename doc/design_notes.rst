@@ -262,6 +262,55 @@ Light bridge after the move to the middle
    weighed 2.6% too much for the 3.14 um bridge. The move changed the wiring on both TOP and LSBTOP,
    and which part of it moved the carries was not isolated. The bridge is now 3.10 um (see above).
 
+Carries fanned out by the metal around the units
+   The mirrored major carries of bits 4 to 8 fanned out by 0.19 LSB at every corner (weight error
+   0.076 to 0.181 LSB, CI run of b846ee4), which cost the 60 dB stretch at ff_hot and tt. Magic put
+   0.678, 0.697, 0.708, 0.723 and 0.727 fF a unit from the bottom plates of bits 4 to 8 into TOP,
+   following the number of metal3 joins between plates of one bit (12 on bit 8's 16 units, none on
+   bits 5 and 4), because the TOP straps' fringe reaches a join, and bit 3 had 0.873 fF a unit
+   under the LSBTOP trunk. The attempts, each measured on Magic's extraction of the array:
+
+   1. No joins, each plate's track stopping at its own plate: 0.698, 0.690, 0.686, 0.699 and
+      0.678 fF for bits 8 to 4, because a track from a higher plate crosses more lanes between
+      rows (0.663 fF a plate in the bottom row, 0.692 fF in the top row).
+   2. TOP straps carried over the top and bottom dummy rows: the plates of the bottom row gained
+      0.014 fF, which made bits 4 and 5 worse.
+   3. The TOP trunk over the separating dummy column: the plates of the last TOP column gained
+      0.012 to 0.014 fF, about 0.055 LSB on bit 8.
+   4. TOP along the channel to a reset switch in the middle of the switch row, as before: 0.23 fF
+      into BP8's top track and about 0.017 fF a bit from the drops under it. Wider shields left
+      about 0.05 LSB of spread.
+   5. Tracks up the whole height of every column, both trunks straight down to their reset
+      switches, the TOP reset switch in a block of its own, and the 3.10 um bridge: spread 0.051 to
+      0.070 LSB, but the mean carry read 1.61 to 1.73 LSB, with only 0.82 fF between TOP and LSBTOP,
+      so the mean moved with the MIM corner (cdac_weights at the four corners).
+   6. A 6 um LSBTOP finger under a TOP line along the top edge, for about 0.7 fF of fixed coupling,
+      with a 3.14 x 3.14 um bridge: mean 1.013 to 1.020 LSB, a whole grid step high. A 3.145 x
+      3.14 um bridge gave 0.994 to 1.000 LSB and a spread of 0.038 to 0.052 LSB (cdac_weights on
+      2cccaa1). On the way, the reset switches' drains were turned to face into their blocks:
+      drawn the other way, bit 4's RNB coupled 0.32 fF into LSBTOP and bit 8's CMONB 0.02 fF into
+      TOP, each worth about 0.05 LSB on the carries.
+
+Reference charge after the equal-metal redraw
+   Attempt 6 above raised cdac_charge at tt to 0.721 pC from VREFP, against the own row's 0.7 pC
+   (0.745 pC in the refinement mode), because the coupling between bottom plates rose from 22.7 to
+   41.0 fF a side and that to VSS by 14.5 fF. Each of the 47 plates had its own track up the whole
+   column, so tracks ran beside each other and under the plates of other bits in the mixed columns. Layouts were compared on the charge that each bottom-plate coupling of
+   Magic's netlist draws from VREFP in the bench's alternating decisions, which read 88.8 fC a side
+   against 70.9 fC before the redraw; the two-sided bench figure followed it at 1.73 fC per fC.
+   Tracks of 0.14 um took 2.4 fC a side off. The bridge and bit 4 in the middle columns with one
+   track per bit and column read 72.5 fC, but the couplings into TOP spread to 0.660 to 0.685 fF a
+   unit. Stubs in the free lane slots (75.5 fC) put bit 5 at 0.715 fF a unit, and stubs on bit 8
+   moved its coupling by only 0.02 to 0.05 fF, so none were kept. An LSB segment of whole columns
+   with its pins next to the switches read 64.0 fC, but the bridge's link then crossed three
+   columns and raised TOP to LSBTOP to 2.40 fF, about 0.5 LSB on the carries. The array now runs
+   one track per bit and column, up to that bit's highest plate there, with the middle pair ordered
+   5 6 6 8 and 8 6 6 5 for the fewest plates of other bits over a track, bits 3 and 2 in whole
+   columns, and the pins next to their switches (66.2 fC). cdac_charge at tt then gave 0.681 pC,
+   and 0.703 pC in the refinement mode, with the carries' spread at 0.045 to 0.063 LSB and their
+   mean at 0.987 to 0.992 LSB (runs on 50e5f34). The LSB segment no longer has a common centroid,
+   and its errors reach TOP through the bridge about 16 times smaller.
+
 Whole CI run on the extracted cdac
    The CI run of e706350 spent 6041 s on the rows of signoff/tavac.toml and 6541 s in all, against
    75 minutes aimed at for the whole run. The run folders of the clean-clone run of bcee25a show the
@@ -337,7 +386,7 @@ Bit buses still high in the termination runs
 
 TOPN moves with the P side's termination
    With only the P side's termination stepping, TOPN moved by 0.049 LSB on the linear test cdac
-   and by 0.036 to 0.049 LSB on the drawn array (cdac_weights at the four corners), because the
+   and by 0.037 to 0.052 LSB on the drawn array (cdac_weights at the four corners, CI run of 24d5e3a), because the
    preamplifier's input pair couples about a tenth of the TOPP step into TOPN. The termination_topn
    row therefore allows 0.15 LSB, which a termination on the N side's swapped buses (about half an
    LSB on TOPN) would exceed.
@@ -350,6 +399,16 @@ A make-before-break termination draws almost nothing more
    No bound on the charge can see that, so the reference_charge_refine row holds the conversion's
    whole charge in that mode (0.72 pC), and the termination takes bit 0's cell, whose interlock is
    the one that the reference_charge row guards on every bit.
+
+Refinement mode short of its row at ff_hot
+   The model put the refinement mode at 62.88 dB at ff_hot against its own 63 dB row in the CI run
+   of 24d5e3a, and at 63.61 to 64.06 dB at the other corners. ff_hot has the highest comparator
+   noise (0.122 LSB) and the widest spread of the carries (0.063 LSB). Two arrays were tried. The
+   array of 2cccaa1, with a track up the whole column under every plate, gave 63.09 dB there (model
+   bench on b0b1df6), but its reference charge missed its own row (0.721 pC against 0.7 pC). The
+   array of 50e5f34, with one track per bit and column, meets the charge row (0.681 pC) and gives
+   62.88 dB. Lower comparator noise at ff_hot has not been tried, so the row stands in
+   signoff/pending with its figure.
 
 Controller and flow
 -------------------
@@ -395,9 +454,10 @@ Run history
 -----------
 
 The figures of the README and the datasheet come from one ``bash .ci/run`` on a clean clone of
-commit b846ee4 (signoff 1.6c), beside a copy of ../shared and with an empty HOME. It exited 0, all
-three configurations ended SIGNOFF PASS, every row was met but the two stretch rows, and the six
-planted faults were caught:
+commit 24d5e3a (signoff 1.6c), beside a copy of ../shared and with an empty HOME. The comparator
+and the cdac ended SIGNOFF PASS. The converter ended SIGNOFF FAIL on one row, sndr_refine at ff_hot
+(62.88 dB against 63 dB), which was then listed in signoff/pending. Every other row was met but the
+averaging-gain stretch, and the nine planted faults were caught:
 
 .. list-table::
    :header-rows: 1
@@ -406,19 +466,23 @@ planted faults were caught:
    * - Fault
      - Figure in that run
    * - bottom-plate route under the TOP trunk (signoff/cdac.toml)
-     - cdac_weight_error 0.40 to 0.68 LSB against 0.25 LSB
+     - cdac_weight_error 0.58 to 0.81 LSB against 0.25 LSB
    * - one-unit bridge, in the layout's size table and the schematic (signoff/cdac.toml)
-     - cdac_weight_error 0.80 to 0.86 LSB against 0.25 LSB
+     - cdac_weight_error 1.12 to 1.17 LSB against 0.25 LSB
+   * - termination's VREFP switch on VCM (signoff/cdac.toml)
+     - termination step on HIT -0.0018 to 0.00002 against 0.45 to 0.55
    * - the same one-unit bridge (signoff/tavac.toml)
-     - model SNDR 55.67 to 56.65 dB against 58 dB
+     - model SNDR 52.59 to 52.92 dB against 58 dB
    * - bit 8's VREFP switch at one unit's width, in both
      - DAC time constant 2.47 to 5.05 ns against 1 ns
    * - data loaded on the last repeat
-     - logic_bench fails (3354 failures)
+     - logic_bench fails (29526 failures)
+   * - HIT on a zero and LOT on a one
+     - logic_bench fails (59295 failures)
    * - latch cross-coupled gate on the wrong side (signoff/comparator.toml)
      - caught by LVS
 
-The whole run took 35 minutes 59 seconds and 259 CPU minutes on 8 cores. Analysis seconds of each
+The whole run took 27 minutes 10 seconds and 191 CPU minutes on 8 cores. Analysis seconds of each
 whole-circuit run, from its own ``rusage time``, with one thread a run and up to eight runs side by
 side, the first ones beside the two smaller configurations:
 
@@ -432,25 +496,36 @@ side, the first ones beside the two smaller configurations:
      - ss_hot
      - ff_hot
    * - convert_dc (8.9 us)
-     - 827
-     - 845
-     - 837
-     - 854
+     - 592
+     - 574
+     - 571
+     - 588
    * - supply_ripple (9.9 us)
-     - 833
-     - 728
-     - 732
-     - 818
+     - 584
+     - 531
+     - 505
+     - 604
    * - wakeup (4.9 us)
-     - 354
-     - 290
-     - 333
-     - 410
+     - 188
+     - 115
+     - 117
+     - 199
+   * - refine_dc (4.9 us)
+     - 338
+     - 191
+     -
+     -
    * - agreement's convert_dc (8.9 us), beside its cdac_weights
-     - 645
+     - 504
      -
      -
      -
+
+The extracted refine_dc at ss_cold was timed before that run, beside cdac_charge and the model at
+four corners: 212 s. The clean-clone run of b846ee4, on the array before its carries were centred,
+had taken 35 minutes 59 seconds and 259 CPU minutes, with convert_dc at 827 to 854 s. Its circuits
+differ in the array, the termination's switch cell and the controller, and which of them shortened
+the runs was not examined.
 
 The clean-clone run of 019495a, with the earlier preamp, had taken 56 minutes 42 seconds and 394
 CPU minutes, with convert_dc at 1204 to 1253 s, supply_ripple at 951 to 1119 s and wakeup at 456 to

@@ -430,3 +430,138 @@ calculations, before the array was drawn.
        KLU and xtrtol the CI run of 019495a took 56 minutes 42 seconds, with convert_dc at 1204 to 1253 s,
        supply_ripple at 951 to 1119 s, wakeup at 456 to 580 s and the agreement's convert_dc at
        1139 s (design notes, Run history).
+
+Review of the drawn cdac
+------------------------
+
+The landed cdac (schematic, layout scripts, Magic's extraction, the decoupled netlist, the weight
+bench, the model and the documents) was read as at a design review, with a linear charge model of
+Magic's netlist at the kit's capacitance corners. No row failed, but the 60 dB stretch was missed
+at ff_hot and tt because of the array's metal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - The extracted coupling from each bottom plate into TOP was 0.678 to 0.727 fF a unit on
+       bits 4 to 8, following the metal3 joins between plates of one bit, and bit 3 had 0.873 fF a
+       unit under the LSBTOP trunk. The carries of bits 4 to 8 fanned out by 0.19 LSB at every
+       corner, which no bridge size corrects.
+     - major
+     - No plates are joined on metal3. Each bit has one metal2 track in each of its columns, up
+       to its highest plate there, with a via onto every plate it passes, so that no track runs
+       under a plate above its own. Both trunks drop straight to their reset switches, and the
+       LSBTOP trunk runs beside the separating dummies' capm. In Magic's extraction the couplings
+       into TOP are now 0.675 to 0.682 fF a unit on bits 8 to 5 and 0.662 fF on bit 4's single unit,
+       and those into LSBTOP 0.662 to 0.725 fF on bits 3 to 0 and the termination (design notes,
+       Carries fanned out by the metal around the units, and Reference charge after the equal-metal
+       redraw).
+     - cdac_weights in the CI run of 24d5e3a: the carries' spread is 0.045 to 0.063 LSB at the four
+       corners against the own row's 0.1 LSB, and cdac_weight_error 0.030 to 0.041 LSB (0.076 to
+       0.181 LSB before). The model's SNDR in the same run is 60.03 dB at ff_hot and 60.25 dB at
+       tt, so the 60 dB stretch is met at every corner (60.03 to 60.41 dB).
+   * - C2
+     - The bridge was trimmed at tt only, while the unit MIM moves from 16.6 to 23.5 fF over the
+       kit's corners and Magic's couplings stay fixed, so bit 4's carry read 0.84 to 0.93 LSB, and
+       the bridge's comment named a sizing that the drawn 21.1 fF did not have.
+     - minor
+     - The bridge is 3.145 x 3.14 um (half a grid step longer one way), trimmed with cdac_weights
+       at the four corners. A 6 um LSBTOP finger under a TOP line adds about 0.7 fF of fixed
+       coupling, which balances the fixed load of the LSB-segment node so that the mean carry holds
+       over the corners. The comment gives the drawn size and the runs that trimmed it.
+     - The mean carry of bits 4 to 8 reads 0.987 to 0.992 LSB at the four corners in the CI run of
+       24d5e3a, against the own row's 0.95 to 1.05 LSB. The review's charge model had expected 0.94 to
+       1.04 LSB.
+   * - C3
+     - layout/decouple.py wrote merged MIM units as m = N without mult, so the N units would share
+       one mismatch draw, and the 21 fF from BOOT to VIN, bootstrapped in silicon, became a load on
+       BOOT.
+     - minor
+     - mult = N is written beside m, and the coupling from BOOT to VIN is kept.
+     - test_decouple asserts mult on every merged MIM and the kept BOOT to VIN coupling. The
+       decoupled netlist holds 24.4 fF from BOOT to VIN. No SPICE bench runs the cdac with kit
+       mismatch, so the 20-seed comparison of bit 8's sigma on both netlists was not run.
+   * - C4
+     - The datasheet said that the equal straps keep the error in every weight's ratio, the
+       bridge fault's comment named 16-code boundaries, and the pending row of the missed stretch
+       named no cause.
+     - minor
+     - The datasheet's Layout section now gives the couplings and what is left of them, the fault's
+       comment says that the bridge moves the 32-code carries, and the stretch row left the
+       pending list once met.
+     - Reading of the three texts.
+
+Review of the refinement-mode plan
+----------------------------------
+
+The Modes section, the controller and cdac changes and the model's claim were reviewed by reading
+and by reruns of the model study before the mode was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The mode's 64.5 dB came from a nominal array. The drawn array's 0.18 LSB carry error would
+       have left it at 61.4 dB, so a 63 dB row would have failed on that array.
+     - blocker
+     - The carries were repaired first (C1, C2), and the sndr_refine row was set only once the
+       model printed the repaired array's figure at all four corners.
+     - In the CI run of 24d5e3a the model gives 63.61, 64.06, 63.62 and 62.88 dB at tt, ss_cold,
+       ss_hot and ff_hot. The row is missed at ff_hot by 0.12 dB and stands in signoff/pending with
+       its figure. The array of 2cccaa1, whose reference charge missed its row, gave 63.09 dB there
+       (model bench on b0b1df6). The model's test on a nominal array at 0.1 LSB of noise gives
+       64.44 dB against 64.4 +/- 0.1 dB.
+   * - R2
+     - The plan's noise target of 0.15 to 0.25 LSB gives only 61.2 to 63.4 dB in the mode, and
+       the mode's gain over a single decision, printed as averaging_gain_db, would have passed the
+       averaging stretch with no averaging.
+     - major
+     - The comparator noise stays at 0.15 LSB or less. sndr_db and averaging_gain_db stay figures
+       of the specification's mode, and the mode prints its own sndr_refine_db and
+       refine_half_step_sndr_db.
+     - The comparator noise reads 0.091 to 0.122 LSB in the same run. The model's sweep on a nominal
+       array gives 63.42, 62.31 and 61.19 dB at 0.15, 0.2 and 0.25 LSB, 0.3 to 0.5 dB under the
+       plan's 63.7, 62.7 and 61.7 dB, and that test stays in as an expected miss.
+       averaging_gain_db reads 0.74 to 0.91 dB, and its stretch stays missed.
+   * - R3
+     - Nothing measured the termination's step. refine_dc reads right for any step from 0.25 to
+       0.75 LSB, while a step 24% off costs 1 dB and an N-side termination on the swapped buses
+       5.5 dB.
+     - major
+     - cdac_weights steps HIT, then LOT, on the P side and prints each step's ratio to bit 0's
+       two-sided step and the move of TOPN. Own rows hold the ratios at 0.45 to 0.55 and TOPN under
+       0.15 LSB, and the model takes the termination's weight from the two steps. The planted fault
+       puts the termination's VREFP switch on VCM.
+     - The ratios read 0.4993 to 0.4996 and TOPN moves by 0.037 to 0.052 LSB at the four corners in
+       the CI run of 24d5e3a. With the planted fault the HIT ratio reads -0.0018 to 0.00002 and fails
+       its row at every corner, as computed before it was planted (about 0).
+   * - R4
+     - reference_charge sat 11 fC under its 0.7 pC row, the moving termination draws about 11 fC
+       more, and no bench drove the new decode.
+     - minor
+     - cdac_charge converts a third frame with HIT driven and prints vrefp_charge_refine_pc, held by
+       its own row at 0.72 pC, and termination_charge_fc.
+     - cdac_charge at tt in the same run: 0.681 pC in the specification's mode and 0.703 pC with HIT
+       driven, 21.6 fC more. With its interlock removed the termination drew only 0.25 fC more on
+       the schematic (design notes, A make-before-break termination draws almost nothing more), so
+       the row holds the mode's whole charge.
+   * - R5
+     - refine_dc at eight levels and four corners would have added about 83 CPU minutes.
+     - minor
+     - Four levels, a quarter LSB either side of the centres of codes 506 and 517, at tt and
+       ss_cold. Faults stay on block benches.
+     - In the CI run of 24d5e3a refine_dc took 338 s of analysis at tt and 191 s at ss_cold. One
+       extracted run at ss_cold, timed before that run beside three other benches, took 212 s. The
+       whole CI run took 27 minutes 10 seconds on 8 cores.

@@ -27,29 +27,33 @@ figure.
 
 ## Key figures
 
-From one `bash .ci/run` on a clean clone of commit b846ee4 (signoff 1.6c), which ended SIGNOFF
-PASS on all three configurations. Min and max are over the corners tt, ss_cold, ss_hot and ff_hot,
-and typ is tt. "Extracted" means the extracted comparator and cdac with the sampler and the bias on
-their schematics. The run took 36 min on 8 cores, and the Run history section of
+From one `bash .ci/run` on a clean clone of commit 24d5e3a (signoff 1.6c). The comparator and the
+cdac ended SIGNOFF PASS, and the converter SIGNOFF FAIL on one own row, the refinement mode's SNDR at
+ff_hot, which signoff/pending now lists. Min and max are over the corners tt, ss_cold, ss_hot and
+ff_hot, and typ is tt. "Extracted" means the extracted comparator and cdac with the sampler and the
+bias on their schematics. The run took 27 min on 8 cores, and the Run history section of
 doc/design_notes.rst gives the analysis seconds of every whole-circuit run.
 
 | Parameter | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
-| DC line error, eight levels over 90% of full scale (LSB) | 0.571 | 0.571 | 0.572 | 2 | extracted |
-| SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats (dB) | 59.29 | 59.91 | 60.34 | 58 (60 stretch) | model |
-| Averaging gain of the four repeats (dB) | 0.76 | 0.79 | 0.92 | 1.5 (stretch, missed) | model |
+| DC line error, eight levels over 90% of full scale (LSB) | 0.570 | 0.570 | 0.577 | 2 | extracted |
+| SNDR, -1 dBFS, lowest of 20 capacitor draws, four repeats (dB) | 60.03 | 60.25 | 60.41 | 58 (60 stretch) | model |
+| Averaging gain of the four repeats (dB) | 0.74 | 0.79 | 0.91 | 1.5 (stretch, missed) | model |
+| SNDR in the refinement mode (REFINE high), same conditions (dB) | 62.88 | 63.61 | 64.06 | 63 (own, missed at ff_hot) | model |
+| Refinement mode, largest distance of DATA from the transfer line, tt and ss_cold (LSB) | 0.0002 | 0.0009 | 0.0009 | 0.25 (own) | extracted |
+| Spread of the drawn array's carries of bits 4 to 8 (LSB) | 0.045 | 0.053 | 0.063 | 0.1 (own) | extracted array |
 | Comparator offset sigma, 30 samples at ss_cold (mV) | | | 2.81 | 4 | extracted |
-| Comparator noise, input-referred (LSB rms) | 0.091 | 0.103 | 0.123 | 0.35 | extracted, estimate from .noise |
+| Comparator noise, input-referred (LSB rms) | 0.091 | 0.102 | 0.122 | 0.35 | extracted, estimate from .noise |
 | Preamplifier bandwidth, lowest of 30 samples at ss_cold and ss_hot (MHz) | 85.0 | | | 60 (own) | extracted |
 | Mid-scale code movement under 50 mVpp supply ripple (LSB) | 0 | 0 | 0 | 2 | extracted |
 | PD release to the first conversion within 2 LSB (us) | 1.401 | 1.401 | 1.401 | 2 | extracted |
 | Power-down current, analog blocks and kit buffers (uA) | 0.19 | 0.23 | 0.73 | 2 | extracted |
-| Power, VDDA and the references, 1 MS/s (mW) | 0.092 | 0.137 | 0.217 | 0.5 at tt | extracted |
+| Power, VDDA and the references, 1 MS/s (mW) | 0.092 | 0.138 | 0.217 | 0.5 at tt | extracted |
 | Bias start-up (us) | 0.024 | 0.033 | 0.048 | 1 | schematic |
 
 The power-down row counts the analog blocks and the kit buffers between the controller and the
 circuit, as the specification counts power. The controller itself runs in Icarus, so its leakage is
-not simulated. The flow's Liberty power report gives it as 2.7 uA from VDDD (5.3 uW) at the fast
+not simulated. The flow's Liberty power report gives it as 2.7 uA from VDDD (5.2 uW) at the fast
 corner.
 
 ## Using it

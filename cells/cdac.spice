@@ -94,7 +94,7 @@ xct LSBTOP BPT sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
 * 3.145x3.14 um, 21.8 fF at tt. with the 1.5 fF of fixed TOP to LSBTOP coupling in the drawn array it makes the
 * LSB segment weigh 1u against the junctions and wiring that load the LSB-segment node. trimmed with cdac_weights
 * on the extracted array at tt, ss_cold, ss_hot and ff_hot, where the mean mirrored major carry of bits 4 to 8
-* reads 0.994 to 1.000 LSB (3.14x3.14 um reads 1.013 to 1.020)
+* reads 0.987 to 0.992 LSB (0.994 to 1.000 on the first equal-metal array, where 3.14x3.14 um read 1.013 to 1.020)
 xbridge TOP LSBTOP sky130_fd_pr__cap_mim_m3_1 w=3.145 l=3.14 m=1 mult=1
 
 * bit switches

@@ -521,6 +521,11 @@ side, the first ones beside the two smaller configurations:
      -
      -
 
+A clean-clone run of e19def6, which differs from 24d5e3a in documents, the bridge's comment and
+the bridge fault's context, exited 0 in 24 minutes 41 seconds and 174 CPU minutes. The comparator
+and the cdac ended SIGNOFF PASS and the converter SIGNOFF OPEN, with sndr_refine at ff_hot its one
+open row, every fault was caught, and every row's figure equalled that of the run of 24d5e3a.
+
 The extracted refine_dc at ss_cold was timed before that run, beside cdac_charge and the model at
 four corners: 212 s. The clean-clone run of b846ee4, on the array before its carries were centred,
 had taken 35 minutes 59 seconds and 259 CPU minutes, with convert_dc at 827 to 854 s. Its circuits

@@ -29,7 +29,8 @@ figure.
 
 From one `bash .ci/run` on a clean clone of commit 24d5e3a (signoff 1.6c). The comparator and the
 cdac ended SIGNOFF PASS, and the converter SIGNOFF FAIL on one own row, the refinement mode's SNDR at
-ff_hot, which signoff/pending now lists. Min and max are over the corners tt, ss_cold, ss_hot and
+ff_hot, which signoff/pending now lists. A later clean-clone run of e19def6, with that row listed,
+ended SIGNOFF OPEN on the converter and SIGNOFF PASS on the other two, with the same figures. Min and max are over the corners tt, ss_cold, ss_hot and
 ff_hot, and typ is tt. "Extracted" means the extracted comparator and cdac with the sampler and the
 bias on their schematics. The run took 27 min on 8 cores, and the Run history section of
 doc/design_notes.rst gives the analysis seconds of every whole-circuit run.

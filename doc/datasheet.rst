@@ -221,8 +221,8 @@ on the N side's swapped buses it would step against the P side's and make the st
 HIT and LOT fall with HI and LO at the edge that registers the last repeat. The timing of the
 conversion, of DATA and of DONE is that of the specification's mode.
 
-The two modes at each corner, from the model bench (lowest of 20 capacitor draws, -1 dBFS, with the
-comparator noise and offset that the same run measures):
+The two modes at each corner, from the model bench in the clean-clone CI run of 24d5e3a (lowest of
+20 capacitor draws, -1 dBFS, with the comparator noise and offset that the same run measures):
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ signoff/cdac.toml hold the step at 0.45 to 0.55 of bit 0's two-sided step, and t
 termination's weight from that measured step (0.4993 to 0.4996).
 
 refine_dc converts four levels a quarter LSB either side of the centres of codes 506 and 517 on the
-whole circuit at tt and ss_cold. Every level gave 4c - 1 below the centre and 4c + 1 above it, at
+whole circuit at tt and ss_cold (extracted comparator and cdac, same run). Every level gave 4c - 1 below the centre and 4c + 1 above it, at
 most 0.0009 LSB from the transfer line. In cdac_charge the moving termination draws 21.6 fC more
 from VREFP in one conversion (0.703 pC against 0.681 pC), within its own 0.72 pC row.
 

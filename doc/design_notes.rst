@@ -445,6 +445,13 @@ Comparator pulses counted after the next frame began
    and reported 0 pulses for every conversion. The count is now kept at the rise of SAMPLE_TOP
    and checked from there.
 
+Fault patch out of date after a comment edit
+   A clean-clone run of 6bd5339 failed its faults check in signoff/cdac.toml and signoff/tavac.toml,
+   because the one-unit bridge patch carried the bridge's old comment as context, and the comment
+   had just been given the carries of the array as drawn. The patch's context was refreshed, and
+   every patch under tests/faults is now applied with ``patch --dry-run -F0`` after any edit of the
+   files it touches.
+
 INL on a coarse ramp
    The first INL plot used a ramp of 16 points per LSB, so every transition level was rounded to
    1/16 LSB and several capacitor draws tied for the largest INL; the chosen draw then depended on
